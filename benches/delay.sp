@@ -1,0 +1,29 @@
+kiezo delay: 5 mV overdrive step during comparison
+.param supply_ramp=1u vcm=0.15
+.include $ROOT/netlist/kiezo_core.spice
+.include $ROOT/netlist/kiezo_analog.spice
+.include $ROOT/benches/include/sequencer_rtl.spice
+.include $ROOT/benches/include/kiezo_rtl.spice
+.include $ROOT/benches/include/rig.spice
+XDUT vdda 0 vddd 0 sns ref clk rst_n refresh0 refresh1 trip blank ready kiezo_rtl
+
+VRST reset_source 0 PWL(0 0 2.1u 0 2.105u {vddd})
+
+* sense steps from 5 mV below to 5 mV above the threshold
+VZERO zero 0 {vcm}
+VREF reference_source 0 {vcm+25m}
+VSNS sense_source 0 PWL(0 {vcm+20m} 40u {vcm+20m} 40.005u {vcm+30m})
+VHALF half 0 {vddd/2}
+
+.control
+save v(trip) v(sense_source) v(zero) v(half) v(ready)
+tran 20n 43u uic
+let threshold = v(half)[0]
+meas tran ready_at when v(ready)=$&threshold rise=1
+let sense = v(sense_source) - v(zero)
+meas tran step_at when sense=25m rise=1 from=39u
+meas tran trip_at when v(trip)=$&threshold rise=1 from=39u
+let tpd_us = (trip_at - step_at) * 1e6
+echo "tpd_us = $&tpd_us"
+.endc
+.end

@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and by hand
+calculation. Each finding below was worked through a concrete case, fixed in
+the plan, and is now held by the run named in the last column. A second set of
+cases was read against the plan later and is listed under R9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. A reset taken during an over-current, or power-up with cc near
+       VDDA, leaves COMP tripped, and READY rising on the edge that closes S3
+       lets it reach TRIP with SNS at zero.
+     - serious
+     - The comparator has a reset input, held while RST_N is low. READY first
+       rises at cycle 19, four cycles after S3 closes.
+     - dvdt bench (reset pulsed while a trip is held, released with SNS at
+       zero, counted in false_trip); main bench from power-up.
+   * - R2. A bias that starts late after a 1 us supply ramp leaves the first
+       stored offset unsettled, so the first refresh carries the whole Vos1.
+     - serious
+     - After the release S1 stays closed for 40 cycles (20 us).
+     - main bench, which releases RST_N at 90% of VDDA and trips in the first
+       refresh.
+   * - R3. The trip row alone took most of the CI budget, and a fault aimed at
+       it would rerun 180 whole-circuit runs.
+     - serious
+     - A 40 s ceiling per whole-circuit run, a CPU table in the plan, and no
+       fault aimed at trip_error.
+     - Timed trip runs at tt, slow and fast, recorded in the README.
+   * - R4. A1 at the locked 40 dB floor lets the residual, hysteresis and
+       comparator terms reach 650 uV.
+     - minor
+     - a1_gain runs at both common-mode ends, and the offset loop's DC gain
+       is held at 32 dB or more by a row of its own.
+     - preamp bench (a1_gain) and azloop bench (offset_loop_gain), every
+       corner, vcm 0 and 0.3 V.
+   * - R5. REFRESH changed from 11 to 01 at count 100 misses the new terminal
+       count and the hold runs 256 us.
+     - minor
+     - REFRESH passes two flops, is loaded at cycle 0, and the count wraps at
+       or above the terminal count.
+     - Sequencer testbench cases that change REFRESH at several counts in
+       both directions.
+   * - R6. The CMFB was only checked at the comparison load, but A1 drives
+       about 50 fF while S1 and S3 are both open.
+     - minor
+     - cmfb_stability runs in three load states.
+     - cmfb bench, load_state 0, 1 and 2.
+   * - R7. A1's noise in comparison is as large as the input-referred
+       hysteresis, so a slow crossing can toggle TRIP.
+     - minor
+     - The model adds the comparison-phase noise from .noise and counts TRIP
+       edges per crossing. The first rising edge is the one that counts.
+     - Model bench (not built yet, listed in signoff/pending).
+   * - R8. 16 flops at 2 MHz draw more than the 1 uA logic line.
+     - minor
+     - The flop count is kept low, and the supply bench prints VDDA and VDDD
+       apart.
+     - supply bench (analog_ua, logic_ua).
+   * - R9. The two-rate extrapolation 2 V(k) - V(2k) assumes a lag
+       proportional to the ramp rate. With A1 at 70 dB and its output
+       starting clipped, a 1 V clipped pole lags 441 uV and 697 uV at 100 and
+       200 uV/us, so a true error of -600 uV would read -415 uV.
+     - serious
+     - The trip bench measures the slope of A1's differential output at each
+       trip edge and extrapolates the two trip points to zero slope, which is
+       exact for a clipped single pole.
+     - Unit test of the measurement on a clipped 70 dB pole with a delayed
+       comparator, where the two-rate formula is shown to be off by more than
+       50 uV and the zero-slope one is within 5 uV.

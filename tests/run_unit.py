@@ -1,0 +1,13 @@
+#!/usr/bin/env python3
+# unit test runner
+
+import os
+import sys
+import unittest
+
+here = os.path.dirname(os.path.abspath(__file__))
+suite = unittest.defaultTestLoader.discover(here, pattern="test_*.py", top_level_dir=here)
+result = unittest.TextTestRunner(verbosity=2).run(suite)
+failed = len(result.failures) + len(result.errors)
+print(f"{result.testsRun - failed} passed, {failed} failed")
+sys.exit(1 if failed or result.testsRun == 0 else 0)
