@@ -17,5 +17,4 @@ RRF1 0 refresh1 50
 RSNS sense_source sns 10k
 RREF reference_source ref 10k
 
-XDUT vdda 0 vddd 0 sns ref clk rst_n refresh0 refresh1 trip blank ready kiezo_rtl
 CTRIP trip 0 20f
