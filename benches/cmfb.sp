@@ -4,6 +4,8 @@ input amplifier common-mode loop
 * grounded, so T = v(twin CMC) / v(loaded CMC) - 1 (Blackman, port shorted
 * return ratio is zero at CMC).
 
+.param vcm=0
+
 * supply, bias and inputs
 VDDA vdda 0 {vdd}
 XBIAS vdda 0 vbp vbpc vbn vbnc vcmo kiezo_bias
@@ -52,17 +54,24 @@ ITINJ 0 xt1.cmc dc 0 ac 1n
 
 .control
 set num_threads=1
-op
-echo "outputs at $&v(outp) and $&v(outn), VCMO $&v(vcmo)"
-ac dec 40 10 1e9
-let t = v(xt1.cmc) / v(xa1.cmc) - 1
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac t0_db find tdb at=10
-meas ac fc when tdb=0
-meas ac ph_c find tph when tdb=0
-let pm = 180 + ph_c
-echo "dc loop gain $&t0_db dB, crossover $&fc Hz"
-echo "pm_deg = $&pm"
+
+* both ends of the input common mode, each judged
+foreach level 0 0.3
+  alterparam vcm = $level
+  reset
+  op
+  echo "input common mode $level V: outputs at $&v(outp) and $&v(outn), VCMO $&v(vcmo)"
+  ac dec 40 10 1e9
+  let t = v(xt1.cmc) / v(xa1.cmc) - 1
+  let tdb = db(t)
+  let tph = 180 / pi * cph(t)
+  meas ac t0_db find tdb at=10
+  meas ac fc when tdb=0
+  meas ac ph_c find tph when tdb=0
+  let pm = 180 + ph_c
+  echo "dc loop gain $&t0_db dB, crossover $&fc Hz"
+  echo "pm_deg = $&pm"
+  destroy all
+end
 .endc
 .end

@@ -89,25 +89,54 @@ def zero_slope_trip(points):
     return v1 - s1 * (v2 - v1) / (s2 - s1)
 
 
-def settle_time(times, values, start, fraction, least_step):
-    """Time from start until values stay within fraction of the step from their final value."""
+def check_trip_edge(level, time, ramp, refresh_end, refresh):
+    """Refuse an edge near either end of its ramp or outside the last quarter of its refresh."""
+    low, high = ramp
+    if not low < high:
+        raise MeasureError(f"ramp {low:g} to {high:g} is empty")
+    margin = 0.05 * (high - low)
+    if not low + margin <= level <= high - margin:
+        raise MeasureError(f"trip at {level:g} V is not inside the ramp {low:g} to {high:g} V with room to spare")
+    if not refresh_end - refresh / 4 <= time <= refresh_end:
+        raise MeasureError(f"trip at {time:g} s is not in the last quarter of the refresh ending at {refresh_end:g} s")
+
+
+def final_value(times, values, start):
+    """Samples from start on, and their mean over the last 5% of the record."""
     window = [(t, y) for t, y in zip(times, values) if t >= start]
     if len(window) < 10:
         raise MeasureError("too few samples after the start")
     span = window[-1][0] - start
     tail = [y for t, y in window if t >= window[-1][0] - 0.05 * span]
-    final = sum(tail) / len(tail)
-    step = final - window[0][1]
-    if abs(step) < least_step:
-        raise MeasureError(f"step of {step:g} is under {least_step:g}")
-    band = fraction * abs(step)
+    return window, sum(tail) / len(tail)
+
+
+def time_inside(window, start, final, band):
+    """Time from start until the samples stay within band of final."""
     last_out = start
     for t, y in window:
         if abs(y - final) > band:
             last_out = t
-    if last_out > window[-1][0] - 0.2 * span:
+    if last_out > window[-1][0] - 0.2 * (window[-1][0] - start):
         raise MeasureError("not settled within the first 80% of the record")
-    return last_out - start, step
+    return last_out - start
+
+
+def settle_time(times, values, start, fraction, least_step):
+    """Time from start until values stay within fraction of the step from their final value."""
+    window, final = final_value(times, values, start)
+    step = final - window[0][1]
+    if abs(step) < least_step:
+        raise MeasureError(f"step of {step:g} is under {least_step:g}")
+    return time_inside(window, start, final, fraction * abs(step)), step
+
+
+def settle_to_final(times, values, start, fraction, least_value):
+    """Time from start until values stay within fraction of their own final value."""
+    window, final = final_value(times, values, start)
+    if abs(final) < least_value:
+        raise MeasureError(f"final value {final:g} is under {least_value:g}")
+    return time_inside(window, start, final, fraction * abs(final)), final
 
 
 def input_referred_droop(hold_zero, hold_offset, offset, hold_start, hold_end):
@@ -145,32 +174,45 @@ def rising_edges(times, values, low, high, windows):
 def post_trip(folder):
     path = os.path.join(folder, "trip_points.txt")
     values = read_keyed(path)
-    rows = need(values, "point", 2, path)
     threshold = need(values, "threshold", 1, path)[0][0]
+    refresh = need(values, "refresh", 1, path)[0][0]
     points = []
-    for row in rows:
-        if len(row) != 2:
-            raise MeasureError(f"{path}: a point needs input and slope")
-        points.append((row[0], row[1]))
+    for row in need(values, "point", 2, path):
+        if len(row) != 6:
+            raise MeasureError(f"{path}: a point needs input, slope, edge time, refresh end and its ramp's start and top")
+        level, slope, time, refresh_end, ramp_start, ramp_top = row
+        check_trip_edge(level, time, (ramp_start, ramp_top), refresh_end, refresh)
+        points.append((level, slope))
     trip = zero_slope_trip(points)
     print(f"zero_slope_mv = {trip * 1e3:.6f}")
     print(f"error_uv = {(trip - threshold) * 1e6:.3f}")
 
 
-def post_settle(folder):
-    path = os.path.join(folder, "settle.txt")
+def settings(folder, name):
+    """Lookup of the single-valued keys in a bench's settings file."""
+    path = os.path.join(folder, name)
     values = read_keyed(path)
-    get = lambda key: need(values, key, 1, path)[0][0]
+    return lambda key: need(values, key, 1, path)[0][0]
+
+
+def post_settle(folder):
+    get = settings(folder, "settle.txt")
     times, (trace,) = read_wave(os.path.join(folder, "settle.dat"))
     settle, step = settle_time(times, trace, get("start"), get("fraction"), get("least_step"))
     print(f"step_mv = {step * 1e3:.3f}")
     print(f"settle_us = {settle * 1e6:.4f}")
 
 
+def post_startup(folder):
+    get = settings(folder, "startup.txt")
+    times, (trace,) = read_wave(os.path.join(folder, "unit.dat"))
+    settle, final = settle_to_final(times, trace, get("start"), get("fraction"), get("least_value"))
+    print(f"unit_ua = {abs(final) * 1e6:.4f}")
+    print(f"settle_us = {settle * 1e6:.4f}")
+
+
 def post_droop(folder):
-    path = os.path.join(folder, "droop.txt")
-    values = read_keyed(path)
-    get = lambda key: need(values, key, 1, path)[0][0]
+    get = settings(folder, "droop.txt")
     droop, ratio = input_referred_droop(get("hold_zero"), get("hold_offset"), get("offset"),
                                         get("hold_start"), get("hold_end"))
     print(f"gm1_over_gm2 = {ratio:.3f}")
@@ -207,7 +249,8 @@ def post_edges(folder):
     print(f"false_trips = {count}")
 
 
-ENTRIES = {"trip": post_trip, "settle": post_settle, "droop": post_droop, "edges": post_edges}
+ENTRIES = {"trip": post_trip, "settle": post_settle, "startup": post_startup, "droop": post_droop,
+           "edges": post_edges}
 
 
 def main(argv):

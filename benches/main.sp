@@ -20,11 +20,11 @@ VHALF half 0 {vddd/2}
 save v(trip) v(ready) v(sense_source) v(zero) v(half)
 tran 20n 76u uic
 let threshold = v(half)[0]
-meas tran ready_us when v(ready)=$&threshold rise=1
+meas tran ready_at when v(ready)=$&threshold rise=1
 meas tran trip_at when v(trip)=$&threshold rise=1 from=30u
 let sense = (v(sense_source) - v(zero)) * 1e3
 meas tran trip_mv find sense at=$&trip_at
-let ready_us = ready_us * 1e6
+let ready_us = ready_at * 1e6
 echo "ready_us = $&ready_us"
 echo "trip_mv = $&trip_mv"
 .endc

@@ -15,15 +15,17 @@ VSNS sense_source 0 {sense_cm+20m}
 VHALF half 0 {vddd/2}
 
 .control
-save v(blank) v(half) i(VDDA) i(VDDD)
-tran 20n 146u uic
+save v(xdut.s1) v(half) i(VDDA) i(VDDD)
+tran 20n 88u uic
+
+* one whole period from the first opening of S1
 let threshold = v(half)[0]
-meas tran period_start when v(blank)=$&threshold rise=1 from=60u
+meas tran period_start when v(xdut.s1)=$&threshold fall=1 from=10u
 let period_end = period_start + 64u
-meas tran analog_ua avg i(VDDA) from=$&period_start to=$&period_end
-meas tran logic_ua avg i(VDDD) from=$&period_start to=$&period_end
-let analog_ua = -analog_ua * 1e6
-let logic_ua = -logic_ua * 1e6
+meas tran analog_mean avg i(VDDA) from=$&period_start to=$&period_end
+meas tran logic_mean avg i(VDDD) from=$&period_start to=$&period_end
+let analog_ua = -analog_mean * 1e6
+let logic_ua = -logic_mean * 1e6
 let idd_ua = analog_ua + logic_ua
 echo "analog_ua = $&analog_ua"
 echo "logic_ua = $&logic_ua"

@@ -9,13 +9,13 @@ XDUT vdda 0 vddd 0 sns ref clk rst_n refresh0 refresh1 trip blank ready kiezo_rt
 
 VRST reset_source 0 PWL(0 0 2.1u 0 2.105u {vddd})
 
-* ramps of 100 and 200 uV/us reach 25 mV 8.5 us before each refresh ends
+* ramps of 100 and 200 uV/us reach 25 mV 12 us before each refresh ends
 * The first refresh ends at 81 us and the second at 145 us. SNS returns to
 * 20 mV while the inputs are on REF, so the second ramp starts untripped.
 VZERO zero 0 {vcm}
 VREF reference_source 0 {vcm+25m}
-VSNS sense_source 0 PWL(0 {vcm+20m} 52.5u {vcm+23m} 82.5u {vcm+26m} 83u {vcm+20m}
-+ 126.5u {vcm+20m} 126.51u {vcm+23m} 141.5u {vcm+26m})
+VSNS sense_source 0 PWL(0 {vcm+20m} 49u {vcm+23m} 82u {vcm+26.3m} 82.5u {vcm+20m}
++ 123u {vcm+20m} 123.01u {vcm+23m} 144.5u {vcm+27.3m})
 VHALF half 0 {vddd/2}
 
 .control
@@ -24,27 +24,27 @@ tran 20n 144.5u uic
 let threshold = v(half)[0]
 let sense = v(sense_source) - v(zero)
 let output = v(xdut.xana.outp) - v(xdut.xana.outn)
+let slope = deriv(output)
 
 * trip edge, input and amplifier slope in each refresh
 meas tran first_at when v(trip)=$&threshold rise=1 from=55u
 meas tran second_at when v(trip)=$&threshold rise=1 from=127u
 meas tran first_end when v(blank)=$&threshold rise=1 from=60u
-meas tran first_mv find sense at=$&first_at
-meas tran second_mv find sense at=$&second_at
-meas tran first_slope deriv output at=$&first_at
-meas tran second_slope deriv output at=$&second_at
-
-* write the points only for a trip inside its own refresh
-if first_at < first_end
-  echo "threshold 25e-3" > trip_points.txt
-  echo "point $&first_mv $&first_slope" >> trip_points.txt
-  echo "point $&second_mv $&second_slope" >> trip_points.txt
-else
-  echo "first trip came after its refresh ended"
-end
-let first_mv = first_mv * 1e3
-let second_mv = second_mv * 1e3
+meas tran first_v find sense at=$&first_at
+meas tran second_v find sense at=$&second_at
+meas tran first_slope find slope at=$&first_at
+meas tran second_slope find slope at=$&second_at
+let second_end = first_end + 64u
+let first_mv = first_v * 1e3
+let second_mv = second_v * 1e3
 echo "first_mv = $&first_mv"
 echo "second_mv = $&second_mv"
+
+* hand the edges to the measurement, which refuses a trip near either end of
+* its ramp or outside the last quarter of its refresh
+echo "threshold 25e-3" > trip_points.txt
+echo "refresh 64e-6" >> trip_points.txt
+echo "point $&first_v $&first_slope $&first_at $&first_end 23e-3 26.3e-3" >> trip_points.txt
+echo "point $&second_v $&second_slope $&second_at $&second_end 23e-3 27.3e-3" >> trip_points.txt
 .endc
 .end

@@ -92,6 +92,60 @@ class SettleTime(unittest.TestCase):
             measure.settle_time(times, [0.3] * len(times), 0.0, 0.01, 1e-3)
 
 
+class TripEdge(unittest.TestCase):
+
+    def test_inside(self):
+        measure.check_trip_edge(25.2e-3, 75e-6, (23e-3, 26e-3), 81e-6, 64e-6)
+
+    def test_at_ramp_top(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.check_trip_edge(26.0e-3, 75e-6, (23e-3, 26e-3), 81e-6, 64e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.check_trip_edge(23.05e-3, 75e-6, (23e-3, 26e-3), 81e-6, 64e-6)
+
+    def test_early_or_late(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.check_trip_edge(25.2e-3, 60e-6, (23e-3, 26e-3), 81e-6, 64e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.check_trip_edge(25.2e-3, 81.5e-6, (23e-3, 26e-3), 81e-6, 64e-6)
+
+    def test_swapped_ramp(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.check_trip_edge(25.2e-3, 75e-6, (26e-3, 23e-3), 81e-6, 64e-6)
+
+
+class SettleToFinal(unittest.TestCase):
+
+    def wave(self, final, tau, start=2e-6, stop=60e-6, points=6000):
+        times = [stop * i / points for i in range(points + 1)]
+        return times, [final * (1 - math.exp(-(t - start) / tau)) if t > start else 0.0 for t in times]
+
+    def test_rising_bias(self):
+        times, values = self.wave(1e-6, 1e-6)
+        settle, final = measure.settle_to_final(times, values, 2e-6, 0.02, 0.2e-6)
+        self.assertAlmostEqual(settle, 1e-6 * math.log(50), delta=0.02e-6)
+        self.assertAlmostEqual(final, 1e-6, delta=1e-9)
+
+    def test_negative_current_and_late_start(self):
+        times, values = self.wave(-1e-6, 2e-6)
+        settle, final = measure.settle_to_final(times, values, 3e-6, 0.02, 0.2e-6)
+        self.assertAlmostEqual(settle, 2e-6 * math.log(50) - 1e-6, delta=0.04e-6)
+        self.assertLess(final, 0)
+
+    def test_overshoot_counts(self):
+        times = [i * 1e-8 for i in range(4001)]
+        values = [1e-6 * (1 + 0.5 * math.exp(-t / 2e-6)) for t in times]
+        settle, _ = measure.settle_to_final(times, values, 0.0, 0.02, 0.2e-6)
+        self.assertAlmostEqual(settle, 2e-6 * math.log(25), delta=0.04e-6)
+
+    def test_dead_or_unsettled(self):
+        times = [i * 1e-8 for i in range(1000)]
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_to_final(times, [1e-9] * len(times), 0.0, 0.02, 0.2e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_to_final(times, [1e-6 * (1 + t * 1e5) for t in times], 0.0, 0.02, 0.2e-6)
+
+
 class Droop(unittest.TestCase):
 
     def test_known_answer(self):
@@ -136,17 +190,42 @@ class PostEntries(unittest.TestCase):
                                     env=dict(os.environ, SIGNOFF_DIR=folder), capture_output=True, text=True)
         return result
 
+    TRIP_HEAD = "threshold 25e-3\nrefresh 64e-6\n"
+
     def test_trip_prints_error(self):
-        result = self.run_entry("trip", {"trip_points.txt": "threshold 25e-3\npoint 25.7e-3 2e5\npoint 25.4e-3 1e5\n"})
+        points = "point 25.7e-3 2e5 140e-6 145e-6 23e-3 27e-3\npoint 25.4e-3 1e5 75e-6 81e-6 23e-3 26e-3\n"
+        result = self.run_entry("trip", {"trip_points.txt": self.TRIP_HEAD + points})
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("error_uv = 100.000", result.stdout)
 
     def test_trip_missing_and_garbled(self):
         self.assertEqual(self.run_entry("trip", {}).returncode, 1)
-        garbled = self.run_entry("trip", {"trip_points.txt": "threshold 25e-3\npoint 25.3e-3 x\npoint 25.6e-3 2e5\n"})
+        garbled = self.run_entry("trip", {"trip_points.txt": self.TRIP_HEAD +
+                                          "point 25.3e-3 x 75e-6 81e-6 23e-3 26e-3\npoint 25.6e-3 2e5 140e-6 145e-6 23e-3 27e-3\n"})
         self.assertEqual(garbled.returncode, 1)
-        short = self.run_entry("trip", {"trip_points.txt": "threshold 25e-3\npoint 25.3e-3 1e5\n"})
+        short = self.run_entry("trip", {"trip_points.txt": self.TRIP_HEAD + "point 25.3e-3 1e5 75e-6 81e-6 23e-3 26e-3\n"})
         self.assertEqual(short.returncode, 1)
+        no_time = self.run_entry("trip", {"trip_points.txt": self.TRIP_HEAD +
+                                          "point 25.4e-3 1e5 23e-3 26e-3\npoint 25.7e-3 2e5 23e-3 27e-3\n"})
+        self.assertEqual(no_time.returncode, 1)
+
+    def test_trip_at_ramp_top(self):
+        points = "point 25.4e-3 1e5 75e-6 81e-6 23e-3 26e-3\npoint 26.0e-3 2e5 142e-6 145e-6 23e-3 26e-3\n"
+        result = self.run_entry("trip", {"trip_points.txt": self.TRIP_HEAD + points})
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("room to spare", result.stderr)
+
+    def test_startup_prints_settling(self):
+        wave = "".join(f"{i * 1e-8:.8e} {1e-6 * (1 - math.exp(-i * 1e-8 / 1e-6)):.8e}\n" for i in range(4001))
+        files = {"unit.dat": wave, "startup.txt": "start 0\nfraction 0.02\nleast_value 0.2e-6\n"}
+        result = self.run_entry("startup", files)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        settle = float(result.stdout.split("settle_us = ")[1].split()[0])
+        self.assertAlmostEqual(settle, math.log(50), delta=0.02)
+
+    def test_startup_missing_key(self):
+        result = self.run_entry("startup", {"unit.dat": "0 0\n", "startup.txt": "start 0\nfraction 0.02\n"})
+        self.assertEqual(result.returncode, 1)
 
     def test_settle_missing_wave(self):
         result = self.run_entry("settle", {"settle.txt": "start 1e-6\nfraction 0.01\nleast_step 1e-3\n"})

@@ -11,20 +11,57 @@ bias: beta multiplier with start-up; sequencer: CLK, RST_N, REFRESH[1:0] -> S1, 
 
 ## Results
 
-| row | figure | limit | run | source |
-|---|---|---|---|---|
-| main_tt | 25.152 mV | 24.5 to 25.5 mV | `signoff sim signoff/kiezo.toml main --corner tt` | schematic |
-| main_corners, tt only | 25.149 mV (vcm 0), 25.152 mV (vcm 0.3 V) | 24.5 to 25.5 mV | the same run | schematic |
-| autozero_loop_stability, tt only | 89.9° | at least 60° | `signoff sim signoff/kiezo.toml azloop --corner tt` | schematic |
-| offset_loop_gain, tt only | 51.2 dB (vcm 0), 51.7 dB (vcm 0.3 V) | at least 32 dB | the same run | schematic |
+Every figure below comes from ngspice runs of the schematic netlists (no layout is drawn yet), made with `signoff sim signoff/kiezo.toml BENCH` at the corners named. A range is the spread over the runs of that row, and the worst value is the one against the limit.
 
-Every other row is open and listed in signoff/pending. The whole-circuit main run (76 µs) took about 58 s of one core at tt, which is over the 40 s ceiling. Slow and fast have not been timed.
+| row | figure | limit | run |
+|---|---|---|---|
+| main_tt | 25.152 mV | 24.5 to 25.5 mV | `make sim` |
+| main_corners | 25.149 and 25.152 mV at tt, 25.209 and 25.213 mV at slow, 25.069 and 25.070 mV at fast (vcm 0 and 0.3 V) | 24.5 to 25.5 mV | `make sim`; main at slow and fast |
+| trip_error | −307 to +383 µV over 180 runs (table below) | ±500 µV | trip at tt, slow and fast, 30 samples |
+| autozero_time | 3.45 to 3.50 µs at tt, 4.12 to 4.19 µs at slow, 1.03 to 1.10 µs at fast | at most 5 µs | autozero at each corner |
+| prop_delay | 1.35 µs at tt, 1.49 µs at slow, 0.50 to 0.52 µs at fast (**not met**) | at most 1 µs | delay at each corner |
+| droop | 10.4 µV at fast | at most 150 µV | droop at fast |
+| false_trip | 0 at tt, slow and fast | 0 | dvdt at each corner |
+| supply_current | no figure (**open**); 29.0 µA with the sequencer as RTL | at most 60 µA | supply at tt |
+| a1_gain | 78.7 to 79.1 dB at tt, 79.8 to 79.9 dB at slow, 64.0 to 64.5 dB at fast | at least 40 dB | preamp at each corner |
+| autozero_loop_stability | 89.9° at tt and slow, 90.0° at fast | at least 60° | azloop at each corner |
+| cmfb_stability | 13.2° at tt in blanking at vcm 0 (**not met**); at least 53.2° in the other states at tt, and at least 47.3° at slow and fast | at least 45° | cmfb at each corner |
+| bias_startup | 1.19 and 5.73 µs at tt, 1.53 and 6.40 µs at slow, 0.87 and 4.82 µs at fast (1 µs and 100 µs ramps) | at most 10 µs | startup at each corner |
+| offset_loop_gain (own row) | 50.6 to 50.9 dB at tt, 52.6 to 52.7 dB at slow, 35.0 to 35.4 dB at fast | at least 32 dB | azloop at each corner |
+
+Trip error over 30 mismatch samples, zero-slope reading of the trip bench:
+
+| corner | vcm | mean | sigma | min | max |
+|---|---|---|---|---|---|
+| tt | 0 | 150 µV | 61 µV | −22 µV | 267 µV |
+| tt | 0.3 V | 141 µV | 55 µV | 1 µV | 291 µV |
+| slow | 0 | 167 µV | 123 µV | −163 µV | 383 µV |
+| slow | 0.3 V | 156 µV | 141 µV | −307 µV | 368 µV |
+| fast | 0 | 77 µV | 26 µV | 28 µV | 129 µV |
+| fast | 0.3 V | 74 µV | 28 µV | 28 µV | 141 µV |
+
+The trip bench extrapolates two ramp trips to zero slope of A1's output. That reading has not yet been compared with a static search of the trip point. The model, the sequencer's sign-off benches and flow, and the drawn core are not built. Every open item is listed in signoff/pending, which `make test` prints through `signoff run`, and doc/failures.rst records each design failure met so far with its cause and fix.
+
+## Simulation cost
+
+Each whole-circuit run is one ngspice process on one core. The times below are the run times of single-threaded runs, eight at a time on eight cores, from `signoff sim -j 8 signoff/kiezo.toml main trip delay --corner tt,slow,fast --at vcm=0.3 --samples 2`.
+
+| deck | tt | slow | fast |
+|---|---|---|---|
+| main (76 µs) | 13 to 14 s | 12 to 13 s | 13 to 14 s |
+| trip (144.5 µs) | 24 s | 23 s | 24 s |
+| delay (43 µs) | 8 s | 8 s | 8 to 10 s |
+| dvdt (125 µs) | 22 s | 24 s | 26 s |
+
+Every whole-circuit run took about 100 s as first landed, because the sequencer's XSPICE co-simulation makes ngspice cut trtol from 7 to 1, and gear integration with reltol 1e-4 was set on top. The configuration now sets `xtrtol=7` with the default tolerances, which gave the same trip points within a few µV (doc/failures.rst). The supply deck, with the sequencer as kit cells, costs about 3 s per simulated µs and stops before its end, so it is over the 40 s ceiling and listed in signoff/pending. The wall time of `make test` is not recorded here yet.
 
 ## Tools
 
-You need the `signoff` command, the project's sign-off tool. Only a last line of SIGNOFF PASS is signed off. You also need ngspice with d_cosim and Icarus, xschem, Yosys and the IHP SG13G2 PDK under PDK_ROOT.
+You need the `signoff` command, the project's sign-off tool. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. You also need ngspice 45 with d_cosim and Icarus, xschem, Yosys with read_slang, Python 3 and the IHP SG13G2 PDK under PDK_ROOT.
 
 ## Use
 
-    make sim     # whole circuit at typical: sampling, comparison and a trip
-    make test    # unit tests, build, then signoff run on signoff/kiezo.toml
+    make sim       # whole circuit at typical: sampling, comparison and a trip
+    make corners   # main at tt, slow and fast, both common-mode ends
+    make mc        # trip at tt over 30 fixed-seed mismatch samples
+    make test      # unit tests, build, sequencer testbench, then signoff run
