@@ -132,4 +132,9 @@ Open: CMFB phase margin in blanking
 cmfb_stability is 13.2° at tt in the blanking state (S1 and S3 open) at
 vcm 0, against 45°, while slow and fast give 103° and 47° there. The output
 common mode at tt also sits 48 mV below VCMO at vcm 0 and 174 mV below it at
-vcm 0.3 V. Neither is mended yet.
+vcm 0.3 V. In the cmfb and azloop decks the operating point fails gmin and
+source stepping and is found only by ngspice's transient fallback, which
+``signoff run`` notes. Holding the hold nodes from the outputs through
+inductors, as the preamp deck does, made the fallback itself fail at tt, so
+that change was not kept. Neither the margin nor the operating point is
+mended yet.

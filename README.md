@@ -53,7 +53,7 @@ Each whole-circuit run is one ngspice process on one core. The times below are t
 | delay (43 µs) | 8 s | 8 s | 8 to 10 s |
 | dvdt (125 µs) | 22 s | 24 s | 26 s |
 
-Every whole-circuit run took about 100 s as first landed, because the sequencer's XSPICE co-simulation makes ngspice cut trtol from 7 to 1, and gear integration with reltol 1e-4 was set on top. The configuration now sets `xtrtol=7` with the default tolerances, which gave the same trip points within a few µV (doc/failures.rst). The supply deck, with the sequencer as kit cells, costs about 3 s per simulated µs and stops before its end, so it is over the 40 s ceiling and listed in signoff/pending. The wall time of `make test` is not recorded here yet.
+Every whole-circuit run took about 100 s as first landed, because the sequencer's XSPICE co-simulation makes ngspice cut trtol from 7 to 1, and gear integration with reltol 1e-4 was set on top. The configuration now sets `xtrtol=7` with the default tolerances, which gave the same trip points within a few µV (doc/failures.rst). The supply deck, with the sequencer as kit cells, costs about 3 s per simulated µs and stops before its end, so it is over the 40 s ceiling and listed in signoff/pending. `bash .ci/run` on a clean clone took 10 min 52 s of wall time on eight cores (81 core-minutes), almost all of it in `signoff run`.
 
 ## Tools
 
