@@ -72,8 +72,8 @@ alternates by ±75 µV from one time point to the next, the trapezoidal ringing
 of a 50 ohm source into a few hundred femtofarads, but gear and backward
 Euler integration stop as well. The sequencer's cells alone on the same
 clock stopped the same way at 83 µs, while one toggling flop of the same
-kind ran 4,000 clock edges without a stop, and the analog part alone or with
-the RTL sequencer never stops.
+kind ran 4,000 clock edges and 21 of them side by side ran 800 edges without
+a stop, and the analog part alone or with the RTL sequencer never stops.
 
 These changes were tried at tt on short windows, and each still stopped:
 gear and backward Euler integration, ``itl4=100``, ``gmin=1e-10``,
@@ -85,8 +85,9 @@ ceiling and a 1 Gohm shunt on every node ran their short windows (12 µs and
 add about 1 µA to the supplies.
 
 The cause is not found, and supply_current stays open in signoff/pending.
-With the sequencer as RTL the same deck gives 28.99 µA from VDDA and
-0.02 µA from VDDD at tt, which leaves out the logic's own current.
+A one-off copy of the deck with the RTL sequencer in place of the kit cells
+gives 28.99 µA from VDDA and 0.02 µA from VDDD at tt, which leaves out the
+logic's own current. That copy is not kept.
 
 CMFB bench stopped before it ran
 --------------------------------

@@ -22,7 +22,7 @@ Every figure below comes from ngspice runs of the schematic netlists (no layout 
 | prop_delay | 1.35 µs at tt, 1.49 µs at slow, 0.50 to 0.52 µs at fast (**not met**) | at most 1 µs | delay at each corner |
 | droop | 10.4 µV at fast | at most 150 µV | droop at fast |
 | false_trip | 0 at tt, slow and fast | 0 | dvdt at each corner |
-| supply_current | no figure (**open**); 29.0 µA with the sequencer as RTL | at most 60 µA | supply at tt |
+| supply_current | no figure (**open**); 29.0 µA with the sequencer as RTL, whose own current is then left out | at most 60 µA | supply at tt, which stops; the 29.0 µA comes from a one-off copy of the supply deck with the RTL sequencer in place of the kit cells, not kept |
 | a1_gain | 78.7 to 79.1 dB at tt, 79.8 to 79.9 dB at slow, 64.0 to 64.5 dB at fast | at least 40 dB | preamp at each corner |
 | autozero_loop_stability | 89.9° at tt and slow, 90.0° at fast | at least 60° | azloop at each corner |
 | cmfb_stability | 13.2° at tt in blanking at vcm 0 (**not met**); at least 53.2° in the other states at tt, and at least 47.3° at slow and fast | at least 45° | cmfb at each corner |
