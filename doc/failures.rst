@@ -72,7 +72,7 @@ alternates by ±75 µV from one time point to the next, the trapezoidal ringing
 of a 50 ohm source into a few hundred femtofarads, but gear and backward
 Euler integration stop as well. The sequencer's cells alone on the same
 clock stopped the same way at 83 µs, while one toggling flop of the same
-kind ran 4,000 clock edges and 21 of them side by side ran 800 edges without
+kind ran 4,000 clock cycles and 21 of them side by side ran 800 cycles without
 a stop, and the analog part alone or with the RTL sequencer never stops.
 
 These changes were tried at tt on short windows, and each still stopped:
