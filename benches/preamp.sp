@@ -25,7 +25,7 @@ LHN outn holdn 1e15
 save v(outp) v(outn) v(inp) v(xrig.inn)
 op
 echo "outputs at $&v(outp) and $&v(outn)"
-ac dec 10 1 100meg
+ac dec 10 1 1g
 let gain = (v(outp) - v(outn)) / (v(inp) - v(xrig.inn))
 let gain_db = db(gain)
 meas ac a1_db find gain_db at=10

@@ -63,7 +63,10 @@ cases was read against the plan later and is listed under R9.
      - minor
      - The flop count is kept low, and the supply bench prints VDDA and VDDD
        apart.
-     - supply bench (analog_ua, logic_ua).
+     - supply bench (analog_ua, logic_ua). The bench stops at a clock
+       edge before its end, so the logic's share is not measured yet and
+       supply_current is open (Design failures, "Supply deck stops at a
+       clock edge").
    * - R9. The two-rate extrapolation 2 V(k) - V(2k) assumes a lag
        proportional to the ramp rate. With A1 at 70 dB and its output
        starting clipped, a 1 V clipped pole lags 441 uV and 697 uV at 100 and
