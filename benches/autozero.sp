@@ -1,6 +1,5 @@
 kiezo autozero: settling of the stored offset after a 5 mV series offset step
 .param vcm=0.15
-.include $ROOT/netlist/kiezo_core.spice
 .include $ROOT/benches/include/core_rig.spice
 XRIG vdda vddd sns ref s1 s2 s3 selp inp holdp holdn outp outn core_rig
 

@@ -1,6 +1,9 @@
 kiezo azloop: offset loop broken at the auxiliary amplifier gates
 .param vcm=0.15
-.include $ROOT/netlist/kiezo_core.spice
+
+* a 1 Tohm shunt on every node lets Newton find the operating point; the
+* transient fallback stops before the slow nodes settle
+.option rshunt=1e12
 
 * core built from its cells so that the loop can be opened at A2's gates
 VDDA vdda 0 {vdd}

@@ -6,6 +6,10 @@ input amplifier common-mode loop
 
 .param vcm=0
 
+* a 1 Tohm shunt on every node lets Newton find the operating point; the
+* transient fallback stops before the hold nodes settle
+.option rshunt=1e12
+
 * supply, bias and inputs
 VDDA vdda 0 {vdd}
 XBIAS vdda 0 vbp vbpc vbn vbnc vcmo kiezo_bias
@@ -30,8 +34,11 @@ XS1NH midn holdn s1 s1b vdda 0 kiezo_tgate
 XS1NM midn vcmo s1b s1 vdda 0 kiezo_tgate
 XCHP holdp vdda cap_cmim w=36.4u l=36.4u m=1
 XCHN holdn vdda cap_cmim w=36.4u l=36.4u m=1
-RHP holdp hbias 1G
-RHN holdn hbias 1G
+* hold nodes sit at the output common mode, as after sampling. 10 Mohm holds
+* them there against leakage, which lifted them 0.3 to 0.5 V through 1 Gohm
+* and starved A2.
+RHP holdp hbias 10Meg
+RHN holdn hbias 10Meg
 VHB hbias 0 0.35
 XS3P outp cip s3 s3b vdda 0 kiezo_tgate
 XS3N outn cin s3 s3b vdda 0 kiezo_tgate
@@ -48,9 +55,10 @@ XT1 vdda 0 inp inn toutp toutn tfp tfn vbp vbpc vbn vbnc vcmo kiezo_input_amp
 XT2 vdda 0 thp thn tfp tfn vbp kiezo_aux_amp
 CTOP toutp 0 1
 CTON toutn 0 1
-RTHP thp hbias 1G
-RTHN thn hbias 1G
+RTHP thp hbias 10Meg
+RTHN thn hbias 10Meg
 ITINJ 0 xt1.cmc dc 0 ac 1n
+
 
 .control
 set num_threads=1

@@ -1,6 +1,5 @@
 kiezo delay: 5 mV overdrive step during comparison
 .param supply_ramp=1u vcm=0.15
-.include $ROOT/netlist/kiezo_core.spice
 .include $ROOT/netlist/kiezo_analog.spice
 .include $ROOT/benches/include/sequencer_rtl.spice
 .include $ROOT/benches/include/kiezo_rtl.spice

@@ -1,5 +1,4 @@
 kiezo droop: stored offset over a 64 us hold with A1 saturated
-.include $ROOT/netlist/kiezo_core.spice
 .include $ROOT/benches/include/core_rig.spice
 XRIG vdda vddd sns ref s1 s2 s3 selp inp holdp holdn outp outn core_rig
 

@@ -1,6 +1,5 @@
 kiezo dvdt: common-mode ramps 1 mV below threshold, then reset while tripped
 .param supply_ramp=1u
-.include $ROOT/netlist/kiezo_core.spice
 .include $ROOT/netlist/kiezo_analog.spice
 .include $ROOT/benches/include/sequencer_rtl.spice
 .include $ROOT/benches/include/kiezo_rtl.spice

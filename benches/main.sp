@@ -1,6 +1,5 @@
 kiezo main: power-up, reset release, offset sampling, comparison and a rising trip
 .param supply_ramp=1u vcm=0.15
-.include $ROOT/netlist/kiezo_core.spice
 .include $ROOT/netlist/kiezo_analog.spice
 .include $ROOT/benches/include/sequencer_rtl.spice
 .include $ROOT/benches/include/kiezo_rtl.spice

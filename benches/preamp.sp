@@ -1,6 +1,5 @@
 kiezo preamp: input amplifier gain with its comparison-phase load
 .param vcm=0.15
-.include $ROOT/netlist/kiezo_core.spice
 .include $ROOT/benches/include/core_rig.spice
 XRIG vdda vddd sns ref s1 s2 s3 inp inp holdp holdn outp outn core_rig
 

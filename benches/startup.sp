@@ -1,7 +1,6 @@
 kiezo startup: bias current after a supply ramp, with every block as its load
 .param ramp_us=1
 .csparam ramp_s={ramp_us*1u}
-.include $ROOT/netlist/kiezo_core.spice
 .include $ROOT/netlist/kiezo_analog.spice
 
 * supplies ramp together; the sequencer holds reset, so S1 is closed

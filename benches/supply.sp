@@ -1,6 +1,5 @@
 kiezo supply: mean current over one 64 us refresh, sequencer as kit cells
 .param supply_ramp=1u sense_cm=0.15
-.include $ROOT/netlist/kiezo_core.spice
 .include $ROOT/netlist/kiezo_analog.spice
 .include $ROOT/build/rtl/kiezo_sequencer_cells.spice
 .include $ROOT/netlist/kiezo.spice

@@ -1,6 +1,5 @@
 kiezo trip: rising trip point at the end of two 64 us refreshes, two ramp rates
 .param supply_ramp=1u vcm=0.15
-.include $ROOT/netlist/kiezo_core.spice
 .include $ROOT/netlist/kiezo_analog.spice
 .include $ROOT/benches/include/sequencer_rtl.spice
 .include $ROOT/benches/include/kiezo_rtl.spice
@@ -26,14 +25,19 @@ let sense = v(sense_source) - v(zero)
 let output = v(xdut.xana.outp) - v(xdut.xana.outn)
 let slope = deriv(output)
 
-* trip edge, input and amplifier slope in each refresh
+* trip edge and refresh end
 meas tran first_at when v(trip)=$&threshold rise=1 from=55u
 meas tran second_at when v(trip)=$&threshold rise=1 from=127u
 meas tran first_end when v(blank)=$&threshold rise=1 from=60u
-meas tran first_v find sense at=$&first_at
-meas tran second_v find sense at=$&second_at
-meas tran first_slope find slope at=$&first_at
-meas tran second_slope find slope at=$&second_at
+
+* read input and slope 0.4 us ahead of each edge, because the comparator's
+* kickback bends A1's output in the last 0.2 us before TRIP rises
+let first_probe = first_at - 0.4e-6
+let second_probe = second_at - 0.4e-6
+meas tran first_v find sense at=$&first_probe
+meas tran second_v find sense at=$&second_probe
+meas tran first_slope find slope at=$&first_probe
+meas tran second_slope find slope at=$&second_probe
 let second_end = first_end + 64u
 let first_mv = first_v * 1e3
 let second_mv = second_v * 1e3

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and by hand
 calculation. Each finding below was worked through a concrete case, fixed in
 the plan, and is now held by the run named in the last column. A second set of
-cases was read against the plan later and is listed under R9.
+cases was read against the plan later and is listed under R9, and R10 to R13
+came from a review of the first whole-circuit runs.
 
 .. list-table::
    :header-rows: 1
@@ -78,3 +79,34 @@ cases was read against the plan later and is listed under R9.
      - Unit test of the measurement on a clipped 70 dB pole with a delayed
        comparator, where the two-rate formula is shown to be off by more than
        50 uV and the zero-slope one is within 5 uV.
+   * - R10. ngspice 45 refuses ``meas ... deriv``, so the trip bench found no
+       slopes, and at slow the 200 uV/us ramp topped out before TRIP rose
+       and returned the ramp's top as a trip.
+     - serious
+     - The slope is a vector read with ``find ... at=``. The measurement
+       refuses a trip near either end of its ramp or outside the last quarter
+       of its refresh, and the ramps were moved so that every trip lands
+       inside.
+     - trip bench at tt, slow and fast over 30 samples (trip_error), and the
+       measurement's unit tests, including a trip at the ramp's end.
+   * - R11. Any XSPICE device cuts trtol to 1, and with gear and reltol 1e-4
+       on top a trip run took 103 s of one core.
+     - serious
+     - ``xtrtol=7`` with the default tolerances. main, trip and delay were
+       compared under both settings at tt and slow before the switch.
+     - Design failures, "Whole-circuit runs were four times too slow", and
+       the run times in the README.
+   * - R12. prop_delay missed at tt and slow (1.37 and 1.49 us), because the
+       cascode booster sits at the rail while A1 is clipped and slews back
+       into the large cascode gate.
+     - serious
+     - A narrow diode clamp from each booster output to its cascode's drain
+       (M44 and M45) keeps GP off the rail.
+     - delay bench at tt, slow and fast, vcm 0 and 0.3 V.
+   * - R13. The zero-slope reading is an extrapolation and was not checked
+       against a static trip point.
+     - minor
+     - A static search holds SNS through a whole refresh and bisects to
+       10 uV, once, outside CI.
+     - ``make trip-check`` at tt and slow, vcm 0 and 0.3 V (Static trip
+       check).

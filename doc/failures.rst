@@ -118,24 +118,65 @@ can open the loop at A2's gates, and its own hold capacitors did not change.
 The fault is aimed at droop, whose deck includes the core itself: a clean
 run gives 10.4 µV at fast and the planted fault 509 µV.
 
-Open: propagation delay
------------------------
+Propagation delay after clipping
+--------------------------------
 
-prop_delay is 1.35 µs at tt, 1.49 µs at slow and 0.50 µs to 0.52 µs at fast
-(delay bench), against 1 µs. While A1 is clipped below the threshold, the
-gain-boost amplifier of the NMOS cascode sits at the rail and slews back
-into the large cascode gate after the input crosses. The fix belongs to A1 and
-is not made yet.
+prop_delay was 1.35 µs at tt and 1.49 µs at slow against 1 µs. While A1 is
+clipped with SNS 5 mV below the threshold, FP falls below the level that the
+booster holds, M42 turns off and GP rises to the rail (1.18 V at tt). After
+the overdrive reverses, GP slews back at about 0.6 V/µs into the gate of the
+24 µm by 2 µm cascode, and OUTP barely moves until GP is near 0.42 V again.
 
-Open: CMFB phase margin in blanking
------------------------------------
+Each gain-boost output now has a clamp, a 0.5 µm by 4 µm NMOS diode from GP to
+OUTP (M44, and M45 on the other side). It conducts only when GP rises a
+threshold above OUTP, which the cascode never allows in its saturated range,
+so the booster is stopped about 0.6 V below the rail and has little to slew
+back. A first clamp of 1 µm by 1 µm cost 1.4 dB of offset-loop gain at fast
+through its leakage, so the narrow and long device was kept. The delay bench
+now gives 0.33 µs to 0.41 µs over tt, slow and fast at vcm 0 and 0.3 V.
 
-cmfb_stability is 13.2° at tt in the blanking state (S1 and S3 open) at
-vcm 0, against 45°, while slow and fast give 103° and 47° there. The output
-common mode at tt also sits 48 mV below VCMO at vcm 0 and 174 mV below it at
-vcm 0.3 V. In the cmfb and azloop decks the operating point fails gmin and
-source stepping and is found only by ngspice's transient fallback, which
-``signoff run`` notes. Holding the hold nodes from the outputs through
-inductors, as the preamp deck does, made the fallback itself fail at tt, so
-that change was not kept. Neither the margin nor the operating point is
-mended yet.
+A shorter cascode (12 µm by 0.5 µm) was also tried, to lighten the booster's
+load. It cut A1's gain by about 6 dB, and with it the offset loop's gain, and
+the spread of the first ramp's trip reading over 30 samples at slow and vcm 0.3 V grew from 56 µV to 137 µV. It
+was not kept.
+
+Comparator kickback in the trip reading
+---------------------------------------
+
+With the clamps in place, the slope of A1's output read at each TRIP edge
+fell to zero or below in some mismatch samples (two of 30 at tt refused by
+the measurement, one at slow read −531 µV). In the last 0.2 µs before TRIP
+rises, the comparator starts to regenerate and its input pair kicks the
+outputs of A1 through S3, so the slope at the edge no longer follows the
+input. The trip deck now reads SNS and the slope 0.4 µs ahead of each edge,
+where both are smooth. On the sample that read −531 µV, leads of 0.4 µs to
+0.8 µs gave zero-slope points within 10 µV of each other.
+
+CMFB phase margin in blanking
+-----------------------------
+
+cmfb_stability was 13.2° at tt in blanking (S1 and S3 open). Two causes were
+found, one in the bench and one in A1.
+
+The cmfb and azloop decks found their operating points only through
+ngspice's transient fallback, which stops before slow nodes settle. In the
+cmfb deck the hold nodes were held at 0.35 V through 1 Gohm, and leakage
+lifted them to 0.6 V to 0.9 V, which starved A2 and moved A1's output common
+mode 44 mV to 174 mV below VCMO. The same deck then gave different operating
+points in load states whose DC circuits are identical. Both decks now set a
+1 Tohm shunt on every node (``rshunt``), Newton converges at every corner, and
+the cmfb deck holds the hold nodes through 10 Mohm. One azloop run at slow had
+not finished after 30 minutes under the fallback and now takes about a
+second.
+
+On consistent operating points the margin in blanking was still 17.8° at tt
+and 16.6° at slow, with the crossover near 26 MHz. The CMC diode and the two
+5 µm by 1 µm CMFB sinks put a pole close to it. These were cut to 1 µm by
+0.5 µm and 2.5 µm by 0.5 µm, with the same ratio, which gave 41° at tt.
+A 60 fF MIM capacitor on each output (C6 and C7) then moved the crossover in
+blanking to about 16 MHz. The cmfb bench now gives at least 59.0° over every
+corner, load state and common-mode end.
+
+One attempt was not kept: a seventh unit sink on each folded node with a
+smaller CMFB sink, to lower the loop's gain. It left the CMFB without range
+once A2's current changed, and the outputs settled far from VCMO.

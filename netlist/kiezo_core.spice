@@ -18,14 +18,4 @@ XS1NM MIDN VCMO S1B S1 VDDA VSSA kiezo_tgate
 XCHP HOLDP VDDA cap_cmim w=36.4u l=36.4u m=1
 XCHN HOLDN VDDA cap_cmim w=36.4u l=36.4u m=1
 
-* estimated wire loads
-XWOP OUTP VSSA cparasitic c=6f
-XWON OUTN VSSA cparasitic c=6f
-XWHP HOLDP VSSA cparasitic c=8f
-XWHN HOLDN VSSA cparasitic c=8f
-XWMP MIDP VSSA cparasitic c=1f
-XWMN MIDN VSSA cparasitic c=1f
-XWIP INP VSSA cparasitic c=4f
-XWIN INN VSSA cparasitic c=4f
-
 .ends kiezo_core

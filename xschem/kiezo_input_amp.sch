@@ -124,13 +124,13 @@ C {devices/lab_pin.sym} 770 220 0 1 {name=l77 lab=FN}
 C {devices/lab_pin.sym} 730 250 0 0 {name=l78 lab=VBN}
 C {devices/lab_pin.sym} 770 280 0 1 {name=l79 lab=VSSA}
 C {devices/lab_pin.sym} 770 250 0 1 {name=l80 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M21 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M21 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l81 lab=FP}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l82 lab=CMC}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l83 lab=VSSA}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l84 lab=VSSA}
-T {CMFB share of the FP sink, 2.5 times CMC, wide to stay saturated at low FP} 970 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=M22 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB share of the FP sink, 2.5 times CMC; 0.5u keeps the gate load on CMC small} 970 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 250 0 0 {name=M22 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l85 lab=FN}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l86 lab=CMC}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l87 lab=VSSA}
@@ -222,12 +222,12 @@ C {devices/lab_pin.sym} 1720 -330 0 1 {name=l149 lab=CS2}
 C {devices/lab_pin.sym} 1680 -300 0 0 {name=l150 lab=VCMO}
 C {devices/lab_pin.sym} 1720 -270 0 1 {name=l151 lab=CMC}
 C {devices/lab_pin.sym} 1720 -300 0 1 {name=l152 lab=CS2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=M39 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=M39 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=l153 lab=CMC}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l154 lab=CMC}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l155 lab=VSSA}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l156 lab=VSSA}
-T {short L keeps the CMC pole high} 1370 -110 0 0 0.2 0.2 {}
+T {small diode, so the CMC pole sits above the CM crossover in blanking} 1370 -110 0 0 0.2 0.2 {}
 T {cascode regulation} 1900 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -500 0 0 {name=M40 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -530 0 1 {name=l157 lab=VDDA}
@@ -251,6 +251,24 @@ C {devices/lab_pin.sym} 2320 -330 0 1 {name=l169 lab=GN}
 C {devices/lab_pin.sym} 2280 -300 0 0 {name=l170 lab=FN}
 C {devices/lab_pin.sym} 2320 -270 0 1 {name=l171 lab=VSSA}
 C {devices/lab_pin.sym} 2320 -300 0 1 {name=l172 lab=VSSA}
+T {clamps GP one VT above OUTP, so the booster leaves no rail to slew back from after clipping; 0.5u by 4u keeps its leak off GP} 1970 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -100 0 0 {name=M44 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -130 0 1 {name=l300 lab=GP}
+C {devices/lab_pin.sym} 1880 -100 0 0 {name=l301 lab=GP}
+C {devices/lab_pin.sym} 1920 -70 0 1 {name=l302 lab=OUTP}
+C {devices/lab_pin.sym} 1920 -100 0 1 {name=l303 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -100 0 0 {name=M45 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -130 0 1 {name=l304 lab=GN}
+C {devices/lab_pin.sym} 2280 -100 0 0 {name=l305 lab=GN}
+C {devices/lab_pin.sym} 2320 -70 0 1 {name=l306 lab=OUTN}
+C {devices/lab_pin.sym} 2320 -100 0 1 {name=l307 lab=VSSA}
+T {CM compensation, about 60 fF each, sets the common-mode crossover in blanking} 1500 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 500 0 0 {name=C6 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 470 0 1 {name=l320 lab=OUTP}
+C {devices/lab_pin.sym} 1500 530 0 1 {name=l321 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 1700 500 0 0 {name=C7 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 470 0 1 {name=l322 lab=OUTN}
+C {devices/lab_pin.sym} 1700 530 0 1 {name=l323 lab=VSSA}
 T {estimated wire loads} 1100 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 500 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1100 470 0 1 {name=l173 lab=OUTP}

@@ -40,7 +40,7 @@ Trip error over 30 mismatch samples, zero-slope reading of the trip bench:
 | fast | 0 | 77 µV | 26 µV | 28 µV | 129 µV |
 | fast | 0.3 V | 74 µV | 28 µV | 28 µV | 141 µV |
 
-The trip bench extrapolates two ramp trips to zero slope of A1's output. That reading has not yet been compared with a static search of the trip point. The model, the sequencer's sign-off benches and flow, and the drawn core are not built. Every open item is listed in signoff/pending, which `make test` prints through `signoff run`, and the Design failures document in doc/ records each design failure met so far with its cause and fix.
+The trip bench extrapolates two ramp trips to zero slope of A1's output. A static search of the trip point, with SNS held through a whole refresh, agrees with that reading within 5 µV at tt and slow on the present input amplifier and trip deck, while an earlier A1 edit with the edge read at TRIP itself left the zero-slope reading 118 to 181 µV high (Static trip check, "Results"; `make trip-check` on the schematic). The model, the sequencer's sign-off benches and flow, and the drawn core are not built. Every open item is listed in signoff/pending, which `make test` prints through `signoff run`, and the Design failures document in doc/ records each design failure met so far with its cause and fix.
 
 ## Simulation cost
 
@@ -63,5 +63,7 @@ You need the `signoff` command, the project's sign-off tool. Only a last line of
 
     make sim       # whole circuit at typical: sampling, comparison and a trip
     make corners   # main at tt, slow and fast, both common-mode ends
-    make mc        # trip at tt over 30 fixed-seed mismatch samples
+    make mc        # trip at tt, slow and fast, both common-mode ends, over 30 fixed-seed mismatch samples; prints each error, mean and sigma
+    make trip-check # static search of the trip point against the trip bench at tt and slow, side by side
+    make crossings # shortest bench of each block at five supply, temperature and process crossings (doc/crossings.rst)
     make test      # unit tests, build, sequencer testbench, then signoff run
