@@ -137,17 +137,17 @@ The crossings configuration lies outside signoff/, so the sign-off run in CI
 does not pick it up. It holds no rows and includes no limits file, so it sets
 the kind, the kit and the corners itself. Its benches, ``[library]`` and
 ``[spice]`` are the same as in signoff/kiezo.toml, and a unit test keeps them
-equal. The 45 runs took 3 min 21 s of wall time and 6 min 23 s of CPU time
-on two cores.
+equal. The 45 runs took 4 min 42 s of wall time on two cores, with the
+drawn core extracted.
 
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on the schematic
-netlists on 22 December 2026, on commit 242b120 with uncommitted changes to
-the input amplifier's schematic. A later run can move the figures that
-depend on A1 a little. A cell that misses its limit carries the word over or
-under. A range appears where a deck prints a figure twice.
+Every figure below comes from one run of ``make crossings`` on commit 586a8fb.
+Benches that hold kiezo_core (startup, preamp, autozero, droop and main)
+simulate its extracted layout, and the other blocks are schematics. The azloop
+deck builds A1 and A2 from their schematics. A range appears where a deck
+prints a figure twice.
 
 .. list-table::
    :header-rows: 1
@@ -164,10 +164,10 @@ under. A range appears where a deck prints a figure twice.
      - deck default
      - at most 10 us
      - 1.61
-     - 1.07
-     - 0.87
-     - 1.51
-     - 0.97
+     - 1.05
+     - 0.85
+     - 1.49
+     - 0.95
    * - ``startup.unit_ua``
      - deck default
      - none
@@ -179,75 +179,75 @@ under. A range appears where a deck prints a figure twice.
    * - ``preamp.a1_db``
      - deck default
      - at least 40 dB
-     - 70.011
-     - 63.317
-     - 65.71
-     - 72.259
-     - 60.63
+     - 71.105
+     - 63.543
+     - 74.329
+     - 76.034
+     - 61.267
    * - ``preamp.unity_hz``
      - deck default
      - none
-     - 4.6059e+07
-     - 6.1419e+07
-     - 7.0892e+07
-     - 6.7461e+07
-     - 3.6384e+07
+     - 3.4539e+07
+     - 4.8113e+07
+     - 5.4376e+07
+     - 5.0185e+07
+     - 2.7977e+07
    * - ``azloop.loop_db``
      - deck default
      - at least 32 dB
-     - 42.325
-     - 35.153
-     - 36.871
-     - 45.258
-     - 31.72 under
+     - 43.696
+     - 36.02
+     - 45.766
+     - 49.214
+     - 32.428
    * - ``azloop.pm_deg``
      - deck default
      - at least 60 deg
-     - 90.057
-     - 89.833
-     - 90.48
-     - 89.82
-     - 90.743
+     - 89.865
+     - 89.52
+     - 89.939
+     - 89.477
+     - 90.628
    * - ``azloop.crossover_khz``
      - deck default
      - none
-     - 226.59
-     - 453.56
-     - 350.92
-     - 346.44
-     - 214.36
+     - 222.15
+     - 470.98
+     - 342.53
+     - 354.3
+     - 209.11
    * - ``autozero.settle_us``
      - deck default
      - at most 5 us
-     - 3.0097
-     - 1.3243
-     - 1.8272
-     - 1.8427
-     - 2.8287
+     - 2.5514
+     - 1.1225
+     - 1.9346
+     - 1.677
+     - 2.6198
    * - ``autozero.step_mv``
      - deck default
      - none
-     - 113.42
-     - 113.44
-     - 122.01
-     - 110.58
-     - 135.59
+     - 118.29
+     - 114.81
+     - 136.3
+     - 114.05
+     - 135.42
    * - ``droop.held_uv``
      - deck default
      - at most 150 uV
-     - 5.37
-     - 9.73
-     - 11.953
-     - 12.073
-     - 7.277
+     - 10.357
+     - 15.595
+     - 16.947
+     - 15.782
+     - 12.453
    * - ``droop.gm1_over_gm2``
      - deck default
      - none
-     - 23.836
-     - 24.77
-     - 26.187
-     - 22.861
-     - 26.933
+     - 23.56
+     - 22.635
+     - 27.025
+     - 22.684
+     - 26.902
    * - ``comparator.hyst_up_mv``
      - deck default
      - none
@@ -315,11 +315,11 @@ under. A range appears where a deck prints a figure twice.
    * - ``main.trip_mv``
      - vcm 0
      - 24.5 to 25.5 mV
-     - 25.12
-     - 25.066
-     - 25.064
-     - 25.087
-     - 25.086
+     - 25.168
+     - 25.083
+     - 25.106
+     - 25.126
+     - 25.121
    * - ``main.ready_us``
      - vcm 0
      - none
@@ -331,11 +331,11 @@ under. A range appears where a deck prints a figure twice.
    * - ``main.trip_mv``
      - vcm 0.3
      - 24.5 to 25.5 mV
-     - 25.119
-     - 25.067
-     - 25.063
-     - 25.086
-     - 25.086
+     - 25.167
+     - 25.085
+     - 25.104
+     - 25.123
+     - 25.122
    * - ``main.ready_us``
      - vcm 0.3
      - none
@@ -345,21 +345,16 @@ under. A range appears where a deck prints a figure twice.
      - 25.009
      - 25.008
 
-Every run finished and every measure found its value, so no block stopped
-working at any crossing. The whole circuit tripped at 25.063 mV to 25.12 mV
-everywhere.
+Every run finished, every measure found its value, and every figure with a
+limit meets it at every crossing. The whole circuit tripped at 25.083 mV to
+25.168 mV everywhere.
 
-One figure misses its limit. The offset loop's DC gain (``azloop.loop_db``,
-row offset_loop_gain) is 31.72 dB at fast_slow_rc against at least 32 dB, at
-the azloop deck's common mode of 0.15 V. fast_low, with the same transistors
-and temperature but fast resistors and capacitors at 1.08 V, gives
-35.153 dB. A1's own gain is also lowest at fast_slow_rc, 60.63 dB against at
-least 40 dB. Every other figure with a limit meets it at every crossing.
-
-At slow_fast_rc the azloop deck's operating point fails gmin and source
-stepping and comes from ngspice's transient fallback, which the Design
-failures document also reports for this deck (section "Open: CMFB phase
-margin in blanking"). The loop figures at that crossing rest on that point.
+The closest figure is the offset loop's DC gain (``azloop.loop_db``, row
+offset_loop_gain), 32.43 dB at fast_slow_rc against at least 32 dB, at the
+azloop deck's common mode of 0.15 V. The same crossing gives A1's lowest gain,
+61.27 dB. An earlier run, before A1's common-mode loop was compensated and
+before the azloop deck found its operating point by Newton, gave 31.72 dB
+there.
 
 The figures without a limit spread widely. The bias unit current runs from
 1.1071 µA at slow_fast_rc to 2.3882 µA at fast_low, the comparator's

@@ -180,3 +180,16 @@ corner, load state and common-mode end.
 One attempt was not kept: a seventh unit sink on each folded node with a
 smaller CMFB sink, to lower the loop's gain. It left the CMFB without range
 once A2's current changed, and the outputs settled far from VCMO.
+
+Circuit fault moved off the hold capacitors
+-------------------------------------------
+
+The planted circuit fault shrank the hold capacitors in the core's netlist.
+Once the core is drawn, every bench that holds it simulates its extraction,
+so a change to that netlist no longer reaches any run, and a slip in the
+layout script is caught by LVS instead. The circuit fault now enters A1's
+common-mode compensation capacitors at a tenth of their size in A1's
+schematic, which the cmfb bench, still run on the schematic, catches as a
+phase margin near 41° at tt in blanking (run by hand on one copy of the
+cmfb deck).
+

@@ -57,10 +57,9 @@ specification uses it, so ``signoff run`` and CI leave it out.
 Results
 -------
 
-These figures come from ``make trip-check`` on the schematic netlists, run on
-22 December 2026 at 19:57 UTC on commit 242b120, with uncommitted changes to
-the input amplifier schematic that were saved at 19:47 UTC. The difference is
-the zero-slope reading minus the static trip point.
+These figures come from ``make trip-check`` on commit 586a8fb, with the drawn
+core extracted and the other blocks as schematics. The difference is the
+zero-slope reading minus the static trip point.
 
 .. list-table::
    :header-rows: 1
@@ -74,27 +73,28 @@ the zero-slope reading minus the static trip point.
      - 0
      - 25.003 mV
      - 25.006 mV
-     - +3.3 µV
+     - +3.2 µV
    * - tt
      - 0.3 V
      - 25.003 mV
-     - 25.007 mV
-     - +4.0 µV
+     - 25.005 mV
+     - +2.3 µV
    * - slow
      - 0
      - 25.003 mV
-     - 25.003 mV
-     - −0.3 µV
+     - 25.002 mV
+     - −1.6 µV
    * - slow
      - 0.3 V
      - 25.003 mV
      - 25.002 mV
-     - −0.9 µV
+     - −0.8 µV
 
 The two readings agree within 5 µV at every corner and point, which is about
 the resolution of the static search. At each of them 25.000 mV left TRIP low
 and 25.006 mV tripped it, so the nominal static trip point lies within 6 µV of
-REF. The zero-slope reading lies within 7 µV of REF.
+REF. The same target on the schematic core, with the same A1, gave
+differences of −0.9 µV to +4.0 µV.
 
 An earlier run of the same target, at 18:31 UTC, did not agree. It found the
 same static trip point, but zero-slope readings of 25.121 mV and 25.135 mV at

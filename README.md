@@ -11,53 +11,58 @@ bias: beta multiplier with start-up; sequencer: CLK, RST_N, REFRESH[1:0] -> S1, 
 
 ## Results
 
-Every figure below comes from ngspice runs of the schematic netlists (no layout is drawn yet), made with `signoff sim signoff/kiezo.toml BENCH` at the corners named. A range is the spread over the runs of that row, and the worst value is the one against the limit.
+The figures below come from `bash .ci/run` on a clean clone of commit 586a8fb, whose `signoff run signoff/kiezo.toml` ran every row at the corners named. kiezo_core is drawn (Core layout) and every bench that holds it simulates its extraction, with capacitance only. That covers main, trip, delay, dvdt, autozero, droop, preamp and startup. The bias, comparator, output switches and sequencer cells stay schematics there, which is why signoff labels these rows "on the schematic". The azloop and cmfb benches build A1 and A2 from their schematics, so that they can open a loop, and their figures are schematic figures. A range is the spread over the runs of that row, and the worst value is the one against the limit.
 
-| row | figure | limit | view | run |
-|---|---|---|---|---|
-| main_tt | 25.152 mV | 24.5 to 25.5 mV | schematic | `make sim` |
-| main_corners | 25.149 and 25.152 mV at tt, 25.209 and 25.213 mV at slow, 25.069 and 25.070 mV at fast (vcm 0 and 0.3 V) | 24.5 to 25.5 mV | schematic | `make sim`; main at slow and fast |
-| trip_error | −307 to +383 µV over 180 runs (table below) | ±500 µV | schematic | trip at tt, slow and fast, 30 samples |
-| autozero_time | 3.45 to 3.50 µs at tt, 4.12 to 4.19 µs at slow, 1.03 to 1.10 µs at fast | at most 5 µs | schematic | autozero at each corner |
-| prop_delay | 1.35 µs at tt, 1.49 µs at slow, 0.50 to 0.52 µs at fast (**not met**) | at most 1 µs | schematic | delay at each corner |
-| droop | 10.4 µV at fast | at most 150 µV | schematic | droop at fast |
-| false_trip | 0 at tt, slow and fast | 0 | schematic | dvdt at each corner |
-| supply_current | no figure (**open**); 29.0 µA with the sequencer as RTL, whose own current is then left out | at most 60 µA | schematic | supply at tt, which stops; the 29.0 µA comes from a one-off copy of the supply deck with the RTL sequencer in place of the kit cells, not kept |
-| a1_gain | 78.7 to 79.1 dB at tt, 79.8 to 79.9 dB at slow, 64.0 to 64.5 dB at fast | at least 40 dB | schematic | preamp at each corner |
-| autozero_loop_stability | 89.9° at tt and slow, 90.0° at fast | at least 60° | schematic | azloop at each corner |
-| cmfb_stability | 13.2° at tt in blanking at vcm 0 (**not met**); at least 53.2° in the other states at tt, and at least 47.3° at slow and fast | at least 45° | schematic | cmfb at each corner |
-| bias_startup | 1.19 and 5.73 µs at tt, 1.53 and 6.40 µs at slow, 0.87 and 4.82 µs at fast (1 µs and 100 µs ramps) | at most 10 µs | schematic | startup at each corner |
-| offset_loop_gain (own row) | 50.6 to 50.9 dB at tt, 52.6 to 52.7 dB at slow, 35.0 to 35.4 dB at fast | at least 32 dB | schematic | azloop at each corner |
+| row | figure | limit | view |
+|---|---|---|---|
+| main_tt | 25.135 mV | 24.5 to 25.5 mV | extracted core |
+| main_corners | 25.13 to 25.14 mV at tt, 25.16 mV at slow, 25.09 mV at fast (vcm 0 and 0.3 V) | 24.5 to 25.5 mV | extracted core |
+| trip_error | −105 to +151 µV over 180 runs (table below) | ±500 µV | extracted core |
+| autozero_time | 2.69 to 2.70 µs at tt, 3.95 µs at slow, 1.19 to 1.20 µs at fast | at most 5 µs | extracted core |
+| prop_delay | 0.347 µs at tt, 0.429 µs at slow, 0.386 µs at fast | at most 1 µs | extracted core |
+| droop | 16.0 µV at fast | at most 150 µV | extracted core |
+| false_trip | 0 at tt, slow and fast | 0 | extracted core |
+| supply_current | no figure (**open**); 29.0 µA with the sequencer as RTL, whose own current is then left out | at most 60 µA | the supply deck stops at a clock edge; the 29.0 µA comes from a one-off schematic copy of the deck with the RTL sequencer, not kept |
+| a1_gain | 73.96 dB at tt, 73.4 to 73.8 dB at slow, 64.0 to 64.5 dB at fast | at least 40 dB | extracted core |
+| autozero_loop_stability | 89.9° to 90.0° at every corner | at least 60° | schematic |
+| cmfb_stability | 59.0° at tt and 59.1° at slow in blanking, 65.4° at fast; at least 70.0° in comparison and 93.4° in sampling | at least 45° | schematic |
+| bias_startup | 1.17 and 5.72 µs at tt, 1.51 and 6.36 µs at slow, 0.87 and 4.80 µs at fast (1 µs and 100 µs ramps) | at most 10 µs | extracted core |
+| offset_loop_gain (own row) | 46.0 to 46.1 dB at tt, 46.5 to 46.8 dB at slow, 35.1 to 35.5 dB at fast | at least 32 dB | schematic |
+| core_area (reported) | 9,569 µm² (81.2 by 117.8 µm) | none | drawn layout |
+| core_a1_gain (signoff/kiezo_core.toml) | 74.0 dB at tt, 78.5 dB at slow, 62.6 to 63.0 dB at fast | at least 40 dB | extracted core |
 
-Trip error over 30 mismatch samples, zero-slope reading of the trip bench:
+The drawn core passes the kit's DRC and its LVS in the same CI run (SIGNOFF PASS for signoff/kiezo_core.toml), and both planted faults are caught, the crossed input-pair drains by LVS and A1's undersized common-mode compensation by cmfb_stability.
+
+Trip error over 30 fixed-seed mismatch samples, from the trip_error runs of the same CI run, summarised by the script that `make mc` uses:
 
 | corner | vcm | mean | sigma | min | max |
 |---|---|---|---|---|---|
-| tt | 0 | 150 µV | 61 µV | −22 µV | 267 µV |
-| tt | 0.3 V | 141 µV | 55 µV | 1 µV | 291 µV |
-| slow | 0 | 167 µV | 123 µV | −163 µV | 383 µV |
-| slow | 0.3 V | 156 µV | 141 µV | −307 µV | 368 µV |
-| fast | 0 | 77 µV | 26 µV | 28 µV | 129 µV |
-| fast | 0.3 V | 74 µV | 28 µV | 28 µV | 141 µV |
+| tt | 0 | 10.5 µV | 36.7 µV | −72.5 µV | 100.6 µV |
+| tt | 0.3 V | 10.3 µV | 37.4 µV | −74.1 µV | 103.1 µV |
+| slow | 0 | 6.4 µV | 47.5 µV | −97.6 µV | 143.1 µV |
+| slow | 0.3 V | 6.1 µV | 50.3 µV | −105.1 µV | 151.0 µV |
+| fast | 0 | 30.4 µV | 56.8 µV | −81.4 µV | 126.6 µV |
+| fast | 0.3 V | 28.2 µV | 53.4 µV | −77.0 µV | 119.3 µV |
 
-The trip bench extrapolates two ramp trips to zero slope of A1's output. A static search of the trip point, with SNS held through a whole refresh, agrees with that reading within 5 µV at tt and slow on the present input amplifier and trip deck, while an earlier A1 edit with the edge read at TRIP itself left the zero-slope reading 118 to 181 µV high (Static trip check, "Results"; `make trip-check` on the schematic). The model, the sequencer's sign-off benches and flow, and the drawn core are not built. Every open item is listed in signoff/pending, which `make test` prints through `signoff run`, and the Design failures document in doc/ records each design failure met so far with its cause and fix.
+The same bench on the schematic core, before the core was drawn, gave sigmas of 53 to 102 µV and a worst sample of 468 µV at slow and vcm 0.3 V (`make mc` on the schematic). The extraction splits each multi-finger device into fingers, and each finger draws its own mismatch, while a schematic device with ng fingers may take one draw for all of them. That is the likely reason for the narrower spread, and it has not been checked further.
+
+The trip bench extrapolates two ramp trips to zero slope of A1's output. A static search of the trip point, with SNS held through a whole refresh, agrees with that reading within 5 µV at tt and slow (Static trip check, "Results"; `make trip-check`). The model and the sequencer's sign-off benches and flow are not built. Every open item is listed in signoff/pending, which `make test` prints through `signoff run`, and the Design failures document in doc/ records each design failure met so far with its cause and fix.
 
 ## Simulation cost
 
-Each whole-circuit run is one ngspice process on one core. The times below are the run times of single-threaded runs. The main, trip and delay times come from `signoff sim -j 8 signoff/kiezo.toml main trip delay --corner tt,slow,fast --at vcm=0.3 --samples 2`, eight runs at a time on eight cores. The dvdt times come from the block runs at tt (`signoff sim -j 8 ... autozero dvdt supply azloop preamp cmfb startup --corner tt`) and at slow and fast (`signoff sim -j 6 ... main autozero dvdt delay cmfb --corner slow,fast`), which shared the cores with other runs, so they may read slightly high.
+Each whole-circuit run is one ngspice process on one core. The times below are the user CPU times of single runs of the decks that the CI run above wrote, rerun with ngspice six at a time on eight cores, with the extracted core and vcm 0.3 V (trip: mismatch sample 1). Run alone, the trip deck at tt took 36.5 s, so contention adds about 15%.
 
 | deck | tt | slow | fast |
 |---|---|---|---|
-| main (76 µs) | 13 to 14 s | 12 to 13 s | 13 to 14 s |
-| trip (144.5 µs) | 24 s | 23 s | 24 s |
-| delay (43 µs) | 8 s | 8 s | 8 to 10 s |
-| dvdt (125 µs) | 22 s | 24 s | 26 s |
+| main (76 µs) | 20.8 s | 22.6 s | 23.3 s |
+| trip (144.5 µs) | 43.1 s (36.5 s alone) | 36.2 s | 39.0 s |
+| delay (43 µs) | 14.3 s | 11.5 s | 15.3 s |
 
-Every whole-circuit run took about 100 s as first landed, because the sequencer's XSPICE co-simulation makes ngspice cut trtol from 7 to 1, and gear integration with reltol 1e-4 was set on top. The configuration now sets `xtrtol=7` with the default tolerances, which gave the same trip points within a few µV (Design failures, "Whole-circuit runs were four times too slow"). The supply deck, with the sequencer as kit cells, costs about 3 s per simulated µs and stops before its end, so it is over the 40 s ceiling and listed in signoff/pending. `bash .ci/run` on a clean clone took 10 min 52 s of wall time on eight cores (81 core-minutes), almost all of it in `signoff run`.
+The extracted core roughly doubles the cost of a run against the schematic core (13 s, 24 s and 8 s for main, trip and delay at tt), and a trip run sits close to the 40 s ceiling. Every whole-circuit run took about 100 s as first landed, because the sequencer's XSPICE co-simulation makes ngspice cut trtol from 7 to 1, and gear integration with reltol 1e-4 was set on top. The configuration now sets `xtrtol=7` with the default tolerances (Design failures, "Whole-circuit runs were four times too slow"). The supply deck, with the sequencer as kit cells, costs about 3 s per simulated µs and stops before its end, so it is listed in signoff/pending. `bash .ci/run` on a clean clone of commit 586a8fb took 18 min 49 s of wall time on eight cores (145 core-minutes).
 
 ## Tools
 
-You need the `signoff` command, the project's sign-off tool. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. You also need ngspice 45 with d_cosim and Icarus, xschem, Yosys with read_slang, Python 3 and the IHP SG13G2 PDK under PDK_ROOT.
+You need the `signoff` command, the project's sign-off tool. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. You also need ngspice 45 with d_cosim and Icarus, xschem, Yosys with read_slang, Magic, Netgen, KLayout with its Python module (PYTHON_EXE), Python 3 and the IHP SG13G2 PDK under PDK_ROOT.
 
 ## Use
 
@@ -66,4 +71,8 @@ You need the `signoff` command, the project's sign-off tool. Only a last line of
     make mc        # trip at tt, slow and fast, both common-mode ends, over 30 fixed-seed mismatch samples; prints each error, mean and sigma
     make trip-check # static search of the trip point against the trip bench at tt and slow, side by side
     make crossings # shortest bench of each block at five supply, temperature and process crossings (doc/crossings.rst)
-    make test      # unit tests, build, sequencer testbench, then signoff run
+    make layout    # draw kiezo_core in Magic (build/layout/kiezo_core.gds) and write its LVS schematic
+    make lvs       # kit DRC and LVS of the drawn core through signoff (Core layout)
+    make pex       # capacitance-only extraction of the core (build/extracted/kiezo_core.spice)
+    make layout-png # picture of the layout for the documents
+    make test      # unit tests, build, layout, sequencer testbench, then signoff run on the core and the whole circuit
