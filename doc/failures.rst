@@ -133,7 +133,8 @@ threshold above OUTP, which the cascode never allows in its saturated range,
 so the booster is stopped about 0.6 V below the rail and has little to slew
 back. A first clamp of 1 µm by 1 µm cost 1.4 dB of offset-loop gain at fast
 through its leakage, so the narrow and long device was kept. The delay bench
-now gives 0.33 µs to 0.41 µs over tt, slow and fast at vcm 0 and 0.3 V.
+gave 0.33 µs to 0.41 µs on the schematic core over tt, slow and fast at vcm 0
+and 0.3 V, and 0.35 µs to 0.43 µs on the extracted core in CI.
 
 A shorter cascode (12 µm by 0.5 µm) was also tried, to lighten the booster's
 load. It cut A1's gain by about 6 dB, and with it the offset loop's gain, and
