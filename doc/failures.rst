@@ -178,6 +178,13 @@ A 60 fF MIM capacitor on each output (C6 and C7) then moved the crossover in
 blanking to about 16 MHz. The cmfb bench now gives at least 59.0° over every
 corner, load state and common-mode end.
 
+The output common mode is not centred on VCMO at every corner. The cmfb bench
+in CI puts it 14 mV below VCMO at tt, 24 mV below at slow and 92 mV above at
+fast, where the sense pairs are close to the end of their range. The shorter
+CMFB sinks mirror CMC less exactly at the low drain voltage of FP than the
+1 µm devices did. The margins above hold there, but the mirror ratio has not
+been re-centred.
+
 One attempt was not kept: a seventh unit sink on each folded node with a
 smaller CMFB sink, to lower the loop's gain. It left the CMFB without range
 once A2's current changed, and the outputs settled far from VCMO.

@@ -25,7 +25,7 @@ The figures below come from `bash .ci/run` on a clean clone of commit 586a8fb, w
 | supply_current | no figure (**open**); 29.0 µA with the sequencer as RTL, whose own current is then left out | at most 60 µA | the supply deck stops at a clock edge; the 29.0 µA comes from a one-off schematic copy of the deck with the RTL sequencer, not kept |
 | a1_gain | 73.96 dB at tt, 73.4 to 73.8 dB at slow, 64.0 to 64.5 dB at fast | at least 40 dB | extracted core |
 | autozero_loop_stability | 89.9° to 90.0° at every corner | at least 60° | schematic |
-| cmfb_stability | 59.0° at tt and 59.1° at slow in blanking, 65.4° at fast; at least 70.0° in comparison and 93.4° in sampling | at least 45° | schematic |
+| cmfb_stability | 59.0° at tt and 59.1° at slow in blanking, 65.4° at fast; at least 70.0° in comparison and 93.4° in sampling; the output common mode sits 92 mV above VCMO at fast (Design failures, "CMFB phase margin in blanking") | at least 45° | schematic |
 | bias_startup | 1.17 and 5.72 µs at tt, 1.51 and 6.36 µs at slow, 0.87 and 4.80 µs at fast (1 µs and 100 µs ramps) | at most 10 µs | extracted core |
 | offset_loop_gain (own row) | 46.0 to 46.1 dB at tt, 46.5 to 46.8 dB at slow, 35.1 to 35.5 dB at fast | at least 32 dB | schematic |
 | core_area (reported) | 9,569 µm² (81.2 by 117.8 µm) | none | drawn layout |
