@@ -11,7 +11,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := slow_hot,fast_low,fast_cold,slow_fast_rc,fast_slow_rc
 CROSSING_BENCHES := startup preamp azloop autozero droop comparator tgate
 
-.PHONY: all netlists rtl sim corners crossings mc trip-check datasheet unit test layout lvs pex layout-png model flow clean
+.PHONY: all netlists rtl sim corners crossings mc mc-tail trip-check datasheet unit test layout lvs pex layout-png model flow clean
 
 all: netlists rtl
 
@@ -57,6 +57,25 @@ mc: all layout
 	signoff sim -j $(JOBS) $(CONFIG) trip --corner tt,slow,fast --at vcm=0,0.3 --samples 30 --out build/run/mc
 	python3 scripts/trip_summary.py mc build/run/mc --corners tt,slow,fast --vcm 0,0.3 --samples 30
 
+# A1's offset range over many fixed-seed mismatch samples: the DC store, hold
+# and servo at every corner on the extracted core and on the schematic, then
+# each device group's share of Vos1 on the schematic at slow. Each
+# offsetgroups run keeps two ngspice processes busy, so signoff starts half
+# as many at a time.
+MC_TAIL_SAMPLES ?= 500
+MC_TAIL_GROUP_SAMPLES ?= 100
+MC_TAIL_GROUP_JOBS = $(shell echo $$(( $(JOBS) / 2 > 1 ? $(JOBS) / 2 : 1 )))
+
+mc-tail: all layout
+	signoff sim -j $(JOBS) $(CONFIG) offset_dc --corner tt,slow,fast --at vcm=0,0.3 --samples $(MC_TAIL_SAMPLES) \
+	  --out build/run/mctail/extracted
+	signoff sim -j $(JOBS) $(CONFIG) offset_dc --schematic --corner tt,slow,fast --at vcm=0,0.3 --samples $(MC_TAIL_SAMPLES) \
+	  --out build/run/mctail/schematic
+	signoff sim -j $(MC_TAIL_GROUP_JOBS) $(CONFIG) offsetgroups --schematic --corner slow --at vcm=0.3 \
+	  --samples $(MC_TAIL_GROUP_SAMPLES) --out build/run/mctail/groups
+	python3 scripts/offset_tail.py build/run/mctail --corners tt,slow,fast --vcm 0,0.3 --samples $(MC_TAIL_SAMPLES) \
+	  --group-samples $(MC_TAIL_GROUP_SAMPLES) --group-corner slow --group-vcm 0.3
+
 # static trip search against the zero-slope trip bench, nominal
 # Each tripcheck run keeps two ngspice processes busy, so signoff starts one
 # at a time. --samples 0 keeps the trip bench nominal, where the trip_error
@@ -96,7 +115,10 @@ datasheet: all layout
 unit:
 	python3 tests/run_unit.py
 
-test: unit all layout
+# The unit tests run after the build, because one of them reads the
+# schematic core and is skipped without it.
+test: all layout
+	python3 tests/run_unit.py
 	signoff run -j $(JOBS) $(CORE_CONFIG)
 	signoff run -j $(JOBS) $(CONFIG)
 

@@ -51,6 +51,12 @@ let residual_out_uv = (v(outp) - v(outn)) * 1e6
 echo "residual_uv = $&residual_uv"
 echo "residual_out_uv = $&residual_out_uv"
 
+* A servo left far from balance means the operating point failed, and the
+* transient fallback reports whatever state it stopped in.
+if abs(residual_uv) > 20000
+  echo "Error: servo out of range, residual $&residual_uv uV"
+end
+
 * A1's own offset, both hold nodes at their mean, signed as a source in
 * series with INP
 alter VHP dc = $middle
@@ -60,5 +66,8 @@ let vos1_mv = (v(middle) - v(sense_source)) * 1e3
 let vos1_out_uv = (v(outp) - v(outn)) * 1e6
 echo "vos1_mv = $&vos1_mv"
 echo "vos1_out_uv = $&vos1_out_uv"
+if abs(vos1_mv) > 50
+  echo "Error: servo out of range, vos1 $&vos1_mv mV"
+end
 .endc
 .end

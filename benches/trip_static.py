@@ -6,6 +6,7 @@ import concurrent.futures
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -161,6 +162,60 @@ def log_faults(path):
         return [f"{path}: missing"]
     with open(path, errors="replace") as handle:
         return [line.strip() for line in handle if any(fault in line.lower() for fault in LOG_FAULTS)]
+
+
+def add_series_offset(text, offset):
+    """Put a voltage source in series with A1's positive input inside kiezo_analog."""
+    pattern = re.compile(r"^(XCORE\s+VDDA\s+VSSA\s+)INP(\s+INN\s.*)$", re.MULTILINE)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise SearchError(f"{len(found)} core instances with INP on A1's input, expected exactly one")
+    return pattern.sub(lambda match: f"{match.group(1)}INP_SERIES{match.group(2)}\n"
+                                     f"VSERIES INP_SERIES INP {offset:.6e}", text)
+
+
+def restate_parameters(body, header):
+    """Repeat the header's .param lines ahead of the body's .end."""
+    parameters = [line for line in header.splitlines() if line.lower().startswith(".param")]
+    lines = body.splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise SearchError("the deck has no .end line")
+    return "\n".join(lines[:ends[-1]] + parameters + lines[ends[-1]:])
+
+
+def render(template, header, netlist, root, edit=None):
+    """A deck: title, the corner's header, the cells, and the template's body with its includes."""
+    title, _, body = template.partition("\n")
+    body = inline_includes(body, root)
+    if edit:
+        body = edit(body)
+
+    # ngspice keeps the last .param of a name, and the templates set their
+    # own vcm, so the header's values are given again after the body
+    body = restate_parameters(body, header)
+    return "\n".join([f"* {title.strip()}", header.rstrip(), f".include {netlist}", body, ""])
+
+
+def run_deck(folder, text, report):
+    """Run one deck on one thread in its own folder."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(text)
+    spiceinit = os.path.join(os.path.dirname(folder), ".spiceinit")
+    if os.path.isfile(spiceinit):
+        shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
+    log_path = os.path.join(folder, "run.log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    if result.returncode != 0:
+        raise SearchError(f"ngspice exited with {result.returncode}, see {log_path}")
+    faults = log_faults(log_path)
+    if faults:
+        raise SearchError(f"run voided by its log ({log_path}): {faults[0]}")
+    report(f"  {os.path.basename(folder)} done")
+    return log_path
 
 
 class Simulator:

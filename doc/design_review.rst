@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and by hand
 calculation. Each finding below was worked through a concrete case, fixed in
 the plan, and is now held by the run named in the last column. A second set of
-cases was read against the plan later and is listed under R9, and R10 to R13
-came from a review of the first whole-circuit runs.
+cases was read against the plan later and is listed under R9, R10 to R13
+came from a review of the first whole-circuit runs, and R14 to R17 from a
+transistor-level reading of the landed design with DC and transient runs on
+the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -114,3 +116,45 @@ came from a review of the first whole-circuit runs.
        10 uV, once, outside CI.
      - ``make trip-check`` at tt and slow, vcm 0 and 0.3 V (Static trip
        check).
+   * - R14. A large Vos1 takes A1 out of its linear range while the
+       correction is stored. The stored difference was 22.5 times Vos1 at
+       slow and ran the NMOS cascodes into triode, so 8 mV of Vos1 gave
+       −295 and +303 µV of trip error at slow, vcm 0.3 V, and σ(Vos1) near
+       3 mV (CMFB shares and folding sinks) put that within reach of 0.3 to
+       1% of dies.
+     - serious
+     - A2's degeneration is a quarter of its first value, so the stored
+       difference is about 7.5 times Vos1. The folding sinks are seven
+       3.6 µm by 4 µm units a side on their own diode, the CMFB shares three
+       3.3 µm by 0.5 µm segments, and FP and FN follow VFREF (R16). A
+       switched clamp between the outputs keeps prop_delay, which the weaker
+       CMFB had lengthened (Design failures, "Too little CMFB authority
+       slowed the comparison").
+     - offset_range, a row of the project's own (±8 mV in series with A1's
+       positive input, tt, slow and fast, vcm 0 and 0.3 V), and the long DC
+       mismatch run ``make mc-tail`` (Offset range).
+   * - R15. The README explained the narrower extracted trip spread by
+       per-finger mismatch draws. The kit scales delvto and factuo with the
+       whole device's area, so one draw for a 20-finger device has the same
+       sigma as twenty, and the schematic figures came from an earlier A1
+       and an earlier trip reading.
+     - serious
+     - The explanation is withdrawn. The trip error is judged by its tail,
+       with the schematic and the extracted core run side by side.
+     - ``make mc-tail``, which runs the same DC deck on both views.
+   * - R16. FP and FN sat at 0.12 V at fast, because the booster's VGS set
+       them. The sinks and shares were at the edge of saturation, the output
+       common mode 90 mV above VCMO, and A1 had 64 dB.
+     - minor
+     - Each booster is a PMOS pair that holds its folded node at VFREF, half
+       the voltage of an NMOS diode, which tracks the sinks' threshold. FP
+       sits at 0.176, 0.176 and 0.209 V at slow, tt and fast, and the output
+       common mode within 22 mV of VCMO.
+     - cmfb bench (ocm_offset_mv, every corner and load state), preamp and
+       azloop rows at fast.
+   * - R17. The bias unit current spreads 4.3 times over the corners (0.60,
+       1.03 and 2.59 µA), so the IP draws about 70 µA at fast.
+     - minor
+     - Open. The supply work takes the bias resistor and its reference.
+     - signoff/pending (supply_current); the supply bench at every corner
+       once it runs to its end.

@@ -447,3 +447,140 @@ and never reached the rising one across the wider band. The bench now refuses
 only a gain that does not amplify, the slow crossings start 100 µV below the
 rising threshold, and a failed comparison with the transistors leaves only
 trip_match_uv unprinted, so the model's own figures still reach their rows.
+
+CMFB bench loaded A1's outputs in sampling
+------------------------------------------
+
+The cmfb deck held the hold nodes at a fixed 0.35 V through 10 Mohm. In
+sampling, S1 joins the hold nodes to A1's outputs, so the two resistors tied
+the outputs to a fixed source, a load that the circuit does not have. It cut
+the common-mode loop's gain at 10 Hz in sampling from 40.0 dB to 35.4 dB at
+tt, from 38.4 dB to 33.8 dB at slow and from 33.6 dB to 31.4 dB at fast, and at
+fast it pulled the output common mode 2.4 mV below its level in blanking. In
+blanking and comparison the hold nodes sat 124 mV below the outputs at fast,
+which moved the output common mode by 1.7 mV through A2. The comparator was
+also stood in for by two 3.2 µm by 3.2 µm MIM capacitors behind S3.
+
+The deck now finds a sampling operating point at the same corner and input
+common mode first, parks the hold nodes at its output common mode, and raises
+the resistors to 1 Tohm in sampling, where S1 holds the nodes. The comparator
+inputs are parked the same way while S3 is open. A voltage source that
+follows the outputs was tried for the hold level, but its DC path through A2
+sent Newton to the transient fallback at slow with the input common mode at
+0.3 V, which left the outputs at 0.23 V and the hold nodes at 0.84 V. The
+comparator itself now sits behind S3 and cc, with its reset released, and
+loads the outputs a little less than the capacitors did. The crossover in
+comparison rose from 8.9 MHz to 9.4 MHz at tt.
+
+``signoff sim signoff/kiezo.toml cmfb --corner tt,slow,fast --at
+load_state=0,1,2 --schematic`` gave these margins before and after the
+change, each the lower one of the two input common-mode ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - load state
+     - before
+     - after
+   * - tt
+     - blanking
+     - 59.0°
+     - 58.9°
+   * - tt
+     - comparison
+     - 72.7°
+     - 72.7°
+   * - tt
+     - sampling
+     - 94.5°
+     - 94.0°
+   * - slow
+     - blanking
+     - 59.1°
+     - 59.1°
+   * - slow
+     - comparison
+     - 73.9°
+     - 73.8°
+   * - slow
+     - sampling
+     - 101.9°
+     - 101.4°
+   * - fast
+     - blanking
+     - 65.4°
+     - 65.4°
+   * - fast
+     - comparison
+     - 70.0°
+     - 70.6°
+   * - fast
+     - sampling
+     - 93.4°
+     - 93.3°
+
+The deck also prints the output common mode's offset from VCMO. It is
+−14.0 mV and −16.5 mV at tt, −24.0 mV and −26.5 mV at slow, and +90.0 mV and
++86.8 mV at fast, with the input common mode at 0 and 0.3 V.
+
+CMFB share drawn as one long device
+-----------------------------------
+
+When A1 was resized for the offset range, the CMFB shares M21 and M22 were
+first drawn as single 3.3 µm by 1.5 µm devices against the 1 µm by 0.5 µm
+CMC diode M39, for a share of 1.1 times the CMC current. The kit's threshold
+depends on length, so the 1.5 µm share ran at three times the CMC current,
+and with seven sink units a side the output common mode sat 125 to 130 mV
+below VCMO at tt and slow. The share is now three 0.5 µm segments in series, each of M39's
+length, so the ratio holds at every corner.
+
+Too little CMFB authority slowed the comparison
+-----------------------------------------------
+
+With the shares at 1.1 times the CMC current and seven sink units a side, the
+output common mode stayed within 22 mV of VCMO at every corner, but
+prop_delay rose to 0.87 µs at slow, from 0.43 µs before the redesign. Before
+the input step A1 is clipped, one output near 0.2 V and the other near
+0.9 V. The CMFB sense pairs are then fully steered, so the CMC current is the
+same as at balance and the loop no longer holds the high output down. A1
+must then slew it back with the few hundred nanoamperes that the 5 mV
+overdrive unbalances. Keeping the first landing's cascode booster still gave
+0.76 µs, so the new booster was not the cause.
+
+Shares at 1.8 times the CMC current with six sink units a side gave back
+0.41 µs, but their larger gate area moved the CMC pole down (40° of
+common-mode margin in blanking, 52° once C6 and C7 grew to 8.5 µm), and
+σ(Vos1) at slow rose to 1.57 mV over 100 DC mismatch samples, against
+1.33 mV with the smaller shares.
+
+The fix is a clamp between the outputs, two diode-connected 0.5 µm by 10 µm
+NMOS in anti-parallel, which limits the clipped swing to about 0.32 V. With
+the small shares prop_delay came to 0.43 µs at slow. The clamp first sat
+inside A1 and conducted all the time. At fast, 105 °C, it then leaked at the
+75 mV that the stored correction puts across the outputs for 8 mV of Vos1.
+A1's gain in sampling fell, and with the larger shares the trip error with
+−8 mV in series reached +110 µV at fast, against +67 µV with the same clamp
+switched off in sampling. With 1 µm by 1 µm diodes
+the DC residual at 8 mV was 261 µV. Each diode now has a switch in series,
+driven by S1B, so the clamp is off while S1 samples. At balance it carries
+no current whatever the mismatch, so it moves no trip point, and the trip
+error at fast with ±8 mV in series came to −53 and +93 µV.
+
+All figures in this entry come from signoff sim runs of the cmfb, delay,
+offsetrange and offset_dc benches on trial copies of the schematic
+netlists.
+
+Model bench timed the offset loop after it had settled
+------------------------------------------------------
+
+The model bench's sample deck put 5 mV in series with A1's input at 21 µs,
+while S1 was open, and closed S1 at 23 µs. It timed the loop from 23.2 µs,
+to skip the charge that A1's clipped output shares with the hold capacitors
+as S1 closes. With A2's degeneration cut to a quarter the loop got faster,
+and at fast it had settled within those 0.2 µs, so the bench stopped with
+"hold step of 0.000121834 V is too small to time" (signoff sim of the model
+bench at fast on the schematic). The deck now steps the offset in as S1
+closes, so A1's output has no swing to share, and the loop is timed from the
+end of that edge. The same run then gave a loop time constant of 0.123 µs at
+fast.

@@ -3,22 +3,26 @@ Core layout
 
 kiezo_core is drawn by one Magic Tcl script, layout/kiezo_core.tcl, from the
 kit's device generators. It holds the input amplifier A1, the auxiliary
-amplifier A2, the six S1 T-switches, the two 2 pF hold capacitors and A1's two
-common-mode compensation capacitors. The estimated wire loads of the schematic
-are not drawn, since the extracted wiring takes their place.
+amplifier A2, the six S1 T-switches, the output clamp, the two 2 pF hold
+capacitors and A1's two common-mode compensation capacitors. The estimated
+wire loads of the schematic are not drawn, since the extracted wiring takes
+their place.
 
 .. image:: kiezo_core_layout.png
    :width: 60%
 
 The picture is written by ``make layout-png`` (layout/render_png.py) from the
-GDS that ``make layout`` builds.
+GDS that ``make layout`` builds, here from the same layout script as the
+``signoff run signoff/kiezo_core.toml`` run under Results.
 
 Floorplan
 ---------
 
-The cell is 81.2 µm wide and 117.8 µm tall. Every device row is symmetric
-about the input pair's axis, with the P side (FP, OUTP, HOLDP) on the left
-and the N side on the right. From the top down you find:
+The GDS that ``make layout`` writes is 81.2 µm wide and 125.35 µm tall. The
+hold capacitors set the width. Every device row is placed symmetrically about
+the input pair's axis. Where a row holds a mirrored pair, the P side (FP,
+OUTP, HOLDP) is on the left and the N side on the right. From the top down
+you find:
 
 .. list-table::
    :header-rows: 1
@@ -27,25 +31,37 @@ and the N side on the right. From the top down you find:
      - Devices
      - Well
    * - A
-     - the twenty current sources on VBP: tail, loads, CMFB sources, booster
-       loads and A2's sources
+     - the twenty-three current sources on VBP: tail, loads, CMFB sources,
+       booster tails M40 and M41, the VC sources M66 and M67, the sinks'
+       reference source M69 and A2's sources
      - VDDA
    * - B
      - CMFB sense pairs, PMOS cascodes M25 and M26, A2's pair
      - CS1, VDDA, SP, SN, VDDA, CS2
    * - C1, C2
-     - the input pair M7 and M8 with their dummies
-     - TAIL
+     - the input pair M7 and M8 with their dummies, and in C1 the booster
+       pairs M42 and M60, M43 and M61
+     - VDDA
+   * - strip
+     - the VFREF divider, R1 above R2, each a 60 µm rhigh bar along the
+       strip
+     - substrate
    * - D
-     - folding sinks M9 to M20, CMFB shares M21 and M22, boosters M42 and
-       M43, the CMC diode M39
+     - folding sinks M9 to M20, M46 and M47 with their diode M70 on the
+       axis
      - substrate
    * - E
      - NMOS cascodes M23 and M24, clamps M44 and M45
      - substrate
+   * - F
+     - the output clamp diodes XMCP and XMCN either side of the axis, the
+       CMFB share stacks, the booster mirrors M62 to M65, the CMC diode M39
+       and the VC diode M68
+     - substrate
    * - TN, TP
-     - the NMOS and PMOS halves of the S1 T-switches, with the compensation
-       capacitors C6 and C7 at the outer ends
+     - the NMOS and PMOS halves of the S1 T-switches, in TN the output
+       clamp switches XMSN and XMSP, and the compensation capacitors C6 and
+       C7 at the outer ends
      - substrate, VDDA
    * - bottom
      - the hold capacitors, and A2's four rhigh resistors on the axis
@@ -55,10 +71,16 @@ and the N side on the right. From the top down you find:
 Each row has its gate tracks above the devices and its tap strip and
 source/drain tracks below. Metal2 drops from every terminal to a Metal3
 track, and Metal4 risers join the rows. VDDA and VSSA run as Metal4 rails at
-both edges. The hold capacitors' bottom plates reach the VDDA rails through
-Metal5 tabs above them, and their top plates leave in TopMetal1 and step down
-to Metal4 through a Metal5 island. Every well is tied inside the cell, and
-VSSA is the only substrate tie.
+both edges, 35.3 µm and 36.8 µm from the axis. The fifteen units of row D
+reach 37.3 µm out, so the outer sinks sit under both rails and the row's tap
+strip runs out beneath them. Every sink has its drain on the column nearer
+the axis, which keeps the outer columns, on VSSA, clear of the rail's tap
+via. The input pair's body is VDDA, so its source columns reach TAIL through
+a Metal3 track of their own and the tap strips of rows C1 and C2 run out to
+the VDDA rails. The hold capacitors' bottom plates reach the VDDA rails
+through Metal5 tabs above them, and their top plates leave in TopMetal1 and
+step down to Metal4 through a Metal5 island. Every well is tied inside the
+cell, and VSSA is the only substrate tie.
 
 Matching
 --------
@@ -67,20 +89,64 @@ The input pair is a two-dimensional common centroid. Each of its two rows
 holds ten finger pairs in the order ABBAABBAAB above BAABBAABBA, where A is
 M7 (gate on INP, drain on FN) and B is M8 (gate on INN, drain on FP), so the
 centroids of M7 and M8 coincide in both directions. A dummy finger closes
-each end of both rows, with its gate and outer column on TAIL.
+each end of both rows, with its gate and both columns on TAIL.
 
-The folding sinks alternate as ABBAABBAABBA along row D, with A on FP and B
-on FN. The cascodes M23 and M24, and M25 and M26, are mirror images on
-either side of the axis, as are A2's pair M5 and M6, each in its own well
-next to the axis. The hold capacitors, the T-switches and the compensation
-capacitors are mirrored about the same axis.
+The folding sinks run as ABABBAB, M70, ABAABAB along row D, with A on FP and
+B on FN. Seven units a side cannot form a plain mirror image, so the right
+half is the left half mirrored with A and B swapped. On the left the A units
+sit 7, 5 and 2 pitches from the axis and the B units 6, 4, 3 and 1. Both
+sets add up to 14 pitches, so the centroids of FP and FN lie on their diode
+M70 at the axis, and their second moments are equal as well. Each booster
+pair is one four-finger device in the order M60, M42, M42, M60, so the two
+devices share a centroid, and the N side's pair mirrors it. In row A, M69
+sits on the axis between the VC sources M66 and M67, and the tail, load,
+CMFB, booster and A2 sources follow in mirrored pairs outwards. Each CMFB
+share is one three-finger stack whose inner columns are CP1 and CP2 (CN1 and
+CN2). The share stacks, the booster mirrors, the cascodes M23 and M24, and
+M25 and M26, are mirror images on either side of the axis, as are A2's pair
+M5 and M6, each in its own well next to the axis. R1 and R2 run side by side
+over their whole length. The hold capacitors, the T-switches and the
+compensation capacitors are mirrored about the same axis.
 
-Two details keep the stored offset clean. A VCMO riser runs between each
+The output clamp is drawn as two mirrored paths, so OUTP and OUTN carry the
+same load. The diode XMCP sits left of the axis in row F and XMCN right,
+each with its drain and gate on the outer column. Each switch sits in row TN
+on the far side from its diode, XMSN at the left and XMSP at the right,
+where its gate joins the S1B track of the T-switches. CLP and CLN leave the
+diodes on one track height and drop to row TN through Metal4 risers 14.5 µm
+from the axis. CLP crosses the axis on a short track of its own. The
+extraction below gives 0.878 fF from OUTP to CLN and from OUTN to CLP, and
+0.50 fF and 0.51 fF from S1B to CLN and CLP.
+
+A few details keep the stored offset clean. A VCMO riser runs between each
 output riser and its hold-node riser, so the output's swing couples little
 onto the hold node. Both switch phases rise on both sides of the axis, so
-that the two hold nodes see the same clock coupling. In the extracted layout
-from ``make pex``, each hold node couples 0.33 fF to its output, 0.17 fF to
-S1 and 0.10 fF to S1B, equal on both sides within 1%.
+that the two hold nodes see the same clock coupling. No output track crosses
+a hold riser in row F. The compensation capacitors are centred on row TN,
+well above the hold capacitors, because lower down their top plates couple
+the outputs onto the hold capacitors' top plates.
+
+The extraction by ``signoff extract signoff/kiezo_core.toml kiezo_core``
+gives the hold nodes these couplings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - To
+     - HOLDP
+     - HOLDN
+   * - its own output
+     - 0.143 fF
+     - 0.143 fF
+   * - the other output
+     - none extracted
+     - none extracted
+   * - S1
+     - 0.138 fF
+     - 0.138 fF
+   * - S1B
+     - 0.101 fF
+     - 0.100 fF
 
 Ports
 -----
@@ -111,12 +177,12 @@ All ports are labelled on metal in the top cell.
    * - S1, S1B
      - Metal4
      - risers at the switch rows
-   * - VBP, VBPC, VBN
+   * - VBP, VBPC
      - Metal3
      - left end of their gate tracks
-   * - VBNC
+   * - VBN, VBNC
      - Metal3
-     - a stub above row A, because no device in A1 uses it
+     - stubs above row A, because no device in A1 uses them
    * - VCMO
      - Metal4
      - risers beside the output risers
@@ -147,9 +213,9 @@ configuration, with the gain row and the planted fault, runs with::
 Results
 -------
 
-All figures below come from ``signoff run signoff/kiezo_core.toml`` on the
-extracted layout, which passed with DRC clean and LVS matching 71 devices and
-15 ports.
+All figures below come from ``signoff run -j 4 signoff/kiezo_core.toml``
+on the extracted layout, which passed with DRC clean, LVS matching 94
+devices and 15 ports, and the planted fault caught.
 
 .. list-table::
    :header-rows: 1
@@ -157,9 +223,9 @@ extracted layout, which passed with DRC clean and LVS matching 71 devices and
    * - Figure
      - Value
    * - Drawn area (bounding box)
-     - 9569 µm²
+     - 10178 µm²
    * - Wiring capacitance
-     - 451.6 fF
+     - 607.4 fF
 
 The row core_a1_gain holds A1's differential DC gain through the extracted
 core at least at 40 dB. Its bench, benches/core_gain.sp, opens S1, holds the
@@ -176,20 +242,20 @@ sources set to kiezo_bias's operating point at tt (its schematic, 1.2 V,
      - vcm 0 V
      - vcm 0.3 V
    * - tt
-     - 74.01 dB
-     - 74.02 dB
+     - 78.99 dB
+     - 78.75 dB
    * - slow
-     - 78.47 dB
-     - 78.55 dB
+     - 82.06 dB
+     - 81.97 dB
    * - fast
-     - 62.56 dB
-     - 62.97 dB
+     - 53.09 dB
+     - 52.04 dB
 
-The same bench on the schematic core (``signoff sim signoff/kiezo_core.toml
-core_gain --schematic``) gave 74.29 dB at tt, 79.26 dB at slow and 62.61 dB
-at fast, all at vcm 0. Most of the lower extracted gain comes from the
-0.33 fF between each output and its hold node, which closes a weak loop
-through A2.
+The same bench on the schematic core (``signoff sim -j 4
+signoff/kiezo_core.toml core_gain --schematic --corner tt,slow,fast --at
+vcm=0,0.3``) gave 79.83 dB at tt, 83.95 dB at slow and 53.01 dB at fast, all
+at vcm 0, so the extracted core loses 0.8 dB at tt and 1.9 dB at slow and
+nothing at fast.
 
 Problems met
 ------------
@@ -225,6 +291,21 @@ Problems met
    * - the gain row failed with kiezo_bias in its bench
      - a row on a drawn block may only simulate drawn cells
      - the bench uses sources at kiezo_bias's tt operating point
+   * - A1's 60 µm VFREF resistors do not fit between the hold capacitors,
+       which are 36.4 µm tall
+     - the gap on the axis only holds A2's short resistors
+     - R1 and R2 are placed turned by 90 degrees, along a strip of their own
+       between rows C2 and D
+   * - each hold node coupled 0.51 fF to its output when the compensation
+       capacitors sat between the switch rows
+     - their top plates came within 4 µm of the hold capacitors' top plates
+     - the compensation capacitors are centred on row TN, well above the
+       hold capacitors
+   * - OUTN coupled 0.88 fF to CLP but OUTP only 0.49 fF to CLN, and S1B
+       0.92 fF to CLN against 0.41 fF to CLP
+     - CLP and CLN crossed the axis on two track heights
+     - both run out on one height and CLP crosses on a short track of its
+       own
    * - a script error in Magic still ends with exit status 0
      - Magic stops the script and quits normally
      - ``make layout`` checks for the GDS that the script writes last

@@ -52,13 +52,13 @@ proc labels {cell names} {
 }
 
 # generate a kit device and place its origin at x y
-proc place {name gencell x y params {names {}}} {
+proc place {name gencell x y params {names {}} {orient 0}} {
     global devices
     set cell [magic::gencell_makecell sg13g2::$gencell {*}$params]
     set terminals [labels $cell $names]
     select top cell
     box values [ongrid $x] [ongrid $y] [ongrid $x] [ongrid $y]
-    getcell $cell child 0 0
+    getcell $cell $orient child 0 0
     identify $name
     select clear
     dict set devices $name [list $x $y $terminals]
@@ -260,58 +260,76 @@ proc pin {name index layer x y} {
 
 set cursor 0.0
 
+# VDDA and VSSA rails, VSSA outside
+set railv 35.3
+set rails 36.8
+
 # rows, top down
-row A 4 {VBP} {TAIL {LP LN} {CS1 CS2} {GP GN} {SP SN}}
+row A 4 {VBP} {TAIL {LP VBS LN} {CS1 CS2} {BTP BTN} {SP SN} VC}
 row B 4 {{HOLDP HOLDN} VBPC VCMO {OUTP OUTN}} {VDDA VSSA CMC {OUTP OUTN} {LP LN} {FP FN}}
-row C1 4 {INP INN} {FN FP}
-row C2 4 {INP INN} {FN FP}
-row D 4 {VBN CMC {FP FN}} {FP FN {GP GN} CMC}
+row C1 4 {INP INN {FP FN} VFREF} {FN FP TAIL {GP GN} {BTP BTN} {BDP BDN}}
+row C2 4 {INP INN} {FN FP TAIL}
+
+# leave a strip for the VFREF divider
+set resistor1 [expr {$cursor - 0.8}]
+set resistor2 [expr {$resistor1 - 1.7}]
+set cursor [expr {$resistor2 - 0.8}]
+
+row D 3.6 {VBS} {FP FN}
 row E 6 {{GP GN}} {{FP FN} {OUTP OUTN}}
-row TN 0.5 {S1 S1B} {{OUTP OUTN} VCMO {MIDP MIDN} {HOLDP HOLDN}}
+row F 3.3 {{CMC VC} {BDP BDN}} {{FP FN} {GP GN} {OUTP OUTN CMC} {CLN CLP} CROSS}
+row TN 0.5 {S1 S1B} {{OUTP OUTN} VCMO {MIDP MIDN} {HOLDP HOLDN} {CLN CLP}}
 row TP 0.5 {S1B S1} {{OUTP OUTN} VCMO {MIDP MIDN} {HOLDP HOLDN}}
 
 # current sources on VBP, one row in the VDDA well
-proc bias {name drain w l} {
+# Twenty-three units sit at a 3 um pitch about M69, each drain on the
+# column away from the axis.
+proc bias {name drain} {
     global sources
-    set x [expr {-28.5 + 3.0 * $sources}]
-    set columns [expr {$sources < 10 ? [list $drain -] : [list - $drain]}]
-    mos $name sg13_lv_pmos $x A [list w $w l $l nf 1] $columns {VBP}
+    set x [expr {3.0 * ($sources - 11)}]
+    set columns [expr {$sources <= 11 ? [list $drain -] : [list - $drain]}]
+    mos $name sg13_lv_pmos $x A {w 4 l 2 nf 1} $columns {VBP}
     incr sources
 }
 set sources 0
 
 # 4u by 2u, two unit sources a side, 2 uA into SP
-bias XA2_XM1 SP 4 2
-bias XA2_XM2 SP 4 2
+bias XA2_XM1 SP
+bias XA2_XM2 SP
 
-# 2u by 2u, half unit, 0.5 uA booster load
-bias XA1_XM40 GP 2 2
+# 4u by 2u, one unit as the booster pair's tail
+bias XA1_XM40 BTP
 
 # 4u by 2u, 1 uA per sense pair
-bias XA1_XM33 CS1 4 2
+bias XA1_XM33 CS1
 
 # 4u by 2u, 3 uA load
-bias XA1_XM27 LP 4 2
-bias XA1_XM28 LP 4 2
-bias XA1_XM29 LP 4 2
+bias XA1_XM27 LP
+bias XA1_XM28 LP
+bias XA1_XM29 LP
 
 # 4u by 2u, tail, six unit sources for the 6 uA tail
-bias XA1_XM1 TAIL 4 2
-bias XA1_XM2 TAIL 4 2
-bias XA1_XM3 TAIL 4 2
-bias XA1_XM4 TAIL 4 2
-bias XA1_XM5 TAIL 4 2
-bias XA1_XM6 TAIL 4 2
+bias XA1_XM1 TAIL
+bias XA1_XM2 TAIL
+bias XA1_XM3 TAIL
+
+# 4u by 2u, two units into the VC diode, one into the sinks' diode
+bias XA1_XM66 VC
+bias XA1_XM69 VBS
+bias XA1_XM67 VC
 
 # mirror of the P side
-bias XA1_XM30 LN 4 2
-bias XA1_XM31 LN 4 2
-bias XA1_XM32 LN 4 2
-bias XA1_XM34 CS2 4 2
-bias XA1_XM41 GN 2 2
-bias XA2_XM3 SN 4 2
-bias XA2_XM4 SN 4 2
-tap A n -31.65 31.65
+bias XA1_XM4 TAIL
+bias XA1_XM5 TAIL
+bias XA1_XM6 TAIL
+bias XA1_XM30 LN
+bias XA1_XM31 LN
+bias XA1_XM32 LN
+bias XA1_XM34 CS2
+bias XA1_XM41 BTN
+bias XA2_XM3 SN
+bias XA2_XM4 SN
+tap A n [expr {-$railv - 0.15}] [expr {$railv + 0.15}]
 
 # CMFB sense pairs, PMOS cascodes and auxiliary pair, each in its own well
 # 1u by 2u, low VSG at 0.5 uA
@@ -337,48 +355,72 @@ tap B n -4.4 -1.2
 tap B n 1.2 4.4
 
 # input pair, M7 (A) and M8 (B) 80u by 1u in 20 fingers of 4u each, weak
-# inversion at 3 uA for gm near 85 uS
+# inversion at 3 uA for gm near 85 uS, body on VDDA
 # Two rows of ten finger pairs form a common centroid. A dummy finger at
-# each end has its gate and outer column on TAIL.
+# each end has its gate and both columns on TAIL.
 foreach {rowname pattern} {C1 ABBAABBAAB C2 BAABBAABBA} {
-    set columns [list -]
+    set columns [list TAIL]
     set gates [list ""]
     foreach unit [split $pattern ""] {
-        lappend columns - [expr {$unit eq "A" ? "FN" : "FP"}]
+        lappend columns TAIL [expr {$unit eq "A" ? "FN" : "FP"}]
         set gate [expr {$unit eq "A" ? "INP" : "INN"}]
         lappend gates $gate $gate
     }
-    lappend columns - -
+    lappend columns TAIL TAIL
     lappend gates ""
     mos XA1_PAIR_$rowname sg13_lv_pmos 0 $rowname {w 4 l 1 nf 22} $columns $gates
     gatetie XA1_PAIR_$rowname 0 0
     gatetie XA1_PAIR_$rowname 21 22
-    tap $rowname n -15.6 15.6
+    tap $rowname n [expr {-$railv - 0.15}] [expr {$railv + 0.15}]
 }
 
-# folding sinks on VBN, FP and FN units interleaved
-# 2u by 2u, six unit sinks a side, the CMFB share adds about 2 uA
-set sinks {XA1_XM9 FP XA1_XM15 FN XA1_XM16 FN XA1_XM10 FP XA1_XM11 FP XA1_XM17 FN
-           XA1_XM18 FN XA1_XM12 FP XA1_XM13 FP XA1_XM19 FN XA1_XM20 FN XA1_XM14 FP}
+# booster pairs beside the input pair, in its VDDA well
+# 8u by 1u in two fingers each, the booster pair senses FP against VFREF
+# M42 (gate on FP) takes the inner two fingers and M60 (gate on VFREF) the
+# outer two, so both share one centroid. M43 and M61 mirror them on FN.
+mos XA1_BOOST_P sg13_lv_pmos -24.0 C1 {w 4 l 1 nf 4} {BDP BTP GP BTP BDP} {VFREF FP FP VFREF}
+mos XA1_BOOST_N sg13_lv_pmos 24.0 C1 {w 4 l 1 nf 4} {BDN BTN GN BTN BDN} {VFREF FN FN VFREF}
+
+# VFREF divider, rhigh 0.5u by 60u, 160 kohm each, halves VC
+# The two bars run side by side along the strip, R1 above R2. VC enters R1
+# at the right end, both join in VFREF at the left end, and R2 leaves to
+# VSSA at the right end.
+set resend 30.28
+place XA1_XR1 rhigh 0 $resistor1 {w 0.5 l 60 guard 0 bar 0} {} 90
+place XA1_XR2 rhigh 0 $resistor2 {w 0.5 l 60 guard 0 bar 0} {} 90
+rect m2 [expr {-$resend - 0.15}] $resistor2 [expr {-$resend + 0.15}] $resistor1
+rect m2 $resend [expr {$resistor2 - 0.15}] $rails [expr {$resistor2 + 0.15}]
+
+# folding sinks on VBS, FP (A) and FN (B) units as ABABBAB, M70, ABAABAB
+# 3.6u by 4u, seven unit sinks a side, 14 um2 each keeps their mismatch
+# share of Vos1 small
+# Seven a side cannot mirror, so the right half is the left half mirrored
+# with A and B swapped. The left A units lie 7, 5 and 2 pitches out and the
+# B units 6, 4, 3 and 1, so both centroids fall on M70.
+# Drains face the axis, so the outer columns, on VSSA, stay clear of the
+# rail's tap via.
+# M70 on the axis is the same unit as a diode, so the sinks track it at
+# every corner.
+set sinks {XA1_XM9 FP XA1_XM15 FN XA1_XM10 FP XA1_XM16 FN XA1_XM17 FN XA1_XM11 FP XA1_XM18 FN
+           XA1_XM70 VBS
+           XA1_XM12 FP XA1_XM19 FN XA1_XM13 FP XA1_XM46 FP XA1_XM20 FN XA1_XM14 FP XA1_XM47 FN}
 set i 0
 foreach {name drain} $sinks {
-    set x [expr {-16.5 + 3.0 * $i}]
-    set columns [expr {$i < 6 ? [list $drain -] : [list - $drain]}]
-    mos $name sg13_lv_nmos $x D {w 2 l 2 nf 1} $columns {VBN}
+    set x [expr {5.0 * ($i - 7)}]
+    if {$drain eq "VBS"} {
+        set columns {"" -}
+    } else {
+        set columns [expr {$i < 7 ? [list - $drain] : [list $drain -]}]
+    }
+    mos $name sg13_lv_nmos $x D {w 3.6 l 4 nf 1} $columns {VBS}
     incr i
 }
 
-# 2.5u by 0.5u, CMFB share of the sink, 2.5 times CMC; 0.5u keeps the gate load on CMC small
-mos XA1_XM21 sg13_lv_nmos -19.6 D {w 2.5 l 0.5 nf 1} {FP -} {CMC}
-mos XA1_XM22 sg13_lv_nmos 19.6 D {w 2.5 l 0.5 nf 1} {- FN} {CMC}
+# tie M70's gate to its drain
+gatetie XA1_XM70 0 0
 
-# 8u by 2u in two fingers, cascode regulation, its VGS sets FP near 0.17 V
-mos XA1_XM42 sg13_lv_nmos -23.5 D {w 4 l 2 nf 2} {GP - GP} {FP FP}
-mos XA1_XM43 sg13_lv_nmos 23.5 D {w 4 l 2 nf 2} {GN - GN} {FN FN}
-
-# 1u by 0.5u CMC diode, small so the CMC pole sits above the CM crossover in blanking
-mos XA1_XM39 sg13_lv_nmos -27.5 D {w 1 l 0.5 nf 1} {CMC -} {CMC}
-tap D p -33.15 33.15
+# Run the tap out under the outer sources, which sit past the VSSA rail.
+tap D p -37.5 37.5
 
 # NMOS cascodes, 24u by 2u in four fingers, wide, weak inversion at 3 uA
 mos XA1_XM23 sg13_lv_nmos -5.5 E {w 6 l 2 nf 4} {OUTP FP OUTP FP OUTP} {GP GP GP GP}
@@ -390,7 +432,45 @@ mos XA1_XM44 sg13_lv_nmos -13.5 E {w 0.5 l 4 nf 1} {"" OUTP} {GP}
 mos XA1_XM45 sg13_lv_nmos 13.5 E {w 0.5 l 4 nf 1} {OUTN ""} {GN}
 gatetie XA1_XM44 0 0
 gatetie XA1_XM45 0 1
-tap E p -33.15 33.15
+tap E p [expr {-$rails - 0.15}] [expr {$rails + 0.15}]
+
+# output clamp diodes, XMCP left and XMCN right, drains outside
+# 0.5u by 10u, holds the clipped swing near 0.35 V
+mos XMCP sg13_lv_nmos -5.6 F {w 0.5 l 10 nf 1} {OUTP ""} {""}
+mos XMCN sg13_lv_nmos 5.6 F {w 0.5 l 10 nf 1} {CLN OUTN} {""}
+gatetie XMCP 0 0
+gatetie XMCN 0 1
+
+# Cross CLP over the axis on a short track of its own, so that CLP and CLN
+# run out on one height and couple alike to the outputs and to S1B.
+strap [terminal XMCP d 1] F:CROSS
+set y [reach F:CROSS 1.3]
+via2 1.3 $y
+strap [list 1.3 $y] F:CLP
+
+# CMFB share, M21, M58 and M73 in series as one three-finger stack from FP,
+# mirrored by M22, M59 and M74 from FN
+# 3.3u by 0.5u segments keep M39's short-channel threshold, so the share is
+# 1.1 times the CMC current at every corner
+# The inner columns are CP1 and CP2 (CN1 and CN2) and need no strap.
+mos XA1_SHARE_P sg13_lv_nmos -12.8 F {w 3.3 l 0.5 nf 3} {FP "" "" -} {CMC CMC CMC}
+mos XA1_SHARE_N sg13_lv_nmos 12.8 F {w 3.3 l 0.5 nf 3} {- "" "" FN} {CMC CMC CMC}
+
+# booster mirror loads, 1u by 2u, output drives GP (GN)
+# The diodes M62 and M64 sit outside, M63 and M65 inside.
+mos XA1_MIRROR_P sg13_lv_nmos -17.3 F {w 1 l 2 nf 2} {"" - GP} {BDP BDP}
+mos XA1_MIRROR_N sg13_lv_nmos 17.3 F {w 1 l 2 nf 2} {GN - ""} {BDN BDN}
+gatetie XA1_MIRROR_P 0 0
+gatetie XA1_MIRROR_N 1 2
+
+# 1u by 0.5u CMC diode, small so the CMC pole sits above the CM crossover in blanking
+mos XA1_XM39 sg13_lv_nmos -21.5 F {w 1 l 0.5 nf 1} {CMC -} {CMC}
+
+# 1u by 3u VC diode, long so its VGS follows the sinks' threshold over
+# process and temperature
+mos XA1_XM68 sg13_lv_nmos 22.1 F {w 1 l 3 nf 1} {- ""} {VC}
+gatetie XA1_XM68 0 1
+tap F p [expr {-$rails - 0.15}] [expr {$rails + 0.15}]
 
 # S1 T-switches, middle node parked on VCMO while open
 # NMOS 0.5u by 0.13u, minimum L leaks least here (halo), narrow for little
@@ -405,14 +485,24 @@ foreach {name x a b on off} $switches {
     mos ${name}_XM1 sg13_lv_nmos $x TN {w 0.5 l 0.13 nf 1} [list $a $b] [list $on]
     mos ${name}_XM2 sg13_lv_pmos $x TP {w 0.5 l 0.3 nf 1} [list $b $a] [list $off]
 }
-tap TN p -33.15 33.15
-tap TP n -31.65 31.65
+
+# output clamp switches on S1B, XMSN left and XMSP right, each on the far
+# side from its diode
+# 0.5u by 0.5u, small, as they pass only the clamp's current
+mos XMSN sg13_lv_nmos -13.0 TN {w 0.5 l 0.5 nf 1} {CLN OUTP} {S1B}
+mos XMSP sg13_lv_nmos 13.0 TN {w 0.5 l 0.5 nf 1} {OUTN CLP} {S1B}
+tap TN p [expr {-$rails - 0.15}] [expr {$rails + 0.15}]
+tap TP n [expr {-$railv - 0.15}] [expr {$railv + 0.15}]
 
 # CM compensation, 6.3 um square cap_cmim (about 60 fF) from each output to
-# VSSA, beside the switches
-set compy [expr {([rowy TN centre] + [rowy TP centre]) / 2.0}]
-place XA1_XC6 cap_cmim -28.0 $compy {w 6.3 l 6.3}
-place XA1_XC7 cap_cmim 28.0 $compy {w 6.3 l 6.3}
+# VSSA, beside the switches, sets the CM crossover in blanking
+# Centre them on the NMOS switch row, because their top plates couple the
+# outputs onto the hold capacitors' top plates when they sit lower.
+set compx 29.35
+set compy [rowy TN centre]
+set compside 6.3
+place XA1_XC6 cap_cmim [expr {-$compx}] $compy [list w $compside l $compside]
+place XA1_XC7 cap_cmim $compx $compy [list w $compside l $compside]
 
 # hold capacitors, 2 pF each, and A2's degeneration resistor between them
 # 36.4 um square cap_cmim for 2 pF, top plate on the hold node
@@ -421,14 +511,14 @@ set capy [expr {$captop - 18.8}]
 place XCHP cap_cmim -21.8 $capy {w 36.4 l 36.4}
 place XCHN cap_cmim 21.8 $capy {w 36.4 l 36.4}
 
-# rhigh 0.5u by 44u, four in series, sets gm2 near 3.5 uS
+# rhigh 0.5u by 11u, four in series, sets gm2 near 12 uS
 # The bars at the ends join them into one chain from SP to SN.
-set resy [expr {$captop - 0.6 - 22.28}]
+set resy [expr {$captop - 0.6 - 5.78}]
 foreach {name x} {XA2_XR1 -2.55 XA2_XR2 -0.85 XA2_XR3 0.85 XA2_XR4 2.55} {
-    place $name rhigh $x $resy {w 0.5 l 44 guard 0 bar 0}
+    place $name rhigh $x $resy {w 0.5 l 11 guard 0 bar 0}
 }
-set restop [expr {$resy + 22.28}]
-set resbottom [expr {$resy - 22.28}]
+set restop [expr {$resy + 5.78}]
+set resbottom [expr {$resy - 5.78}]
 rect m2 -2.65 [expr {$resbottom - 0.15}] -0.75 [expr {$resbottom + 0.15}]
 rect m2 -0.95 [expr {$restop - 0.15}] 0.95 [expr {$restop + 0.15}]
 rect m2 0.75 [expr {$resbottom - 0.15}] 2.65 [expr {$resbottom + 0.15}]
@@ -449,16 +539,17 @@ proc topplate {x} {
 # Take a compensation capacitor's top plate to an island at x and its
 # bottom plate to the VSSA rail at the outer edge.
 proc compplates {side} {
-    global compy
+    global compx compy compside rails
     set x [expr {23.3 * $side}]
-    set edge [expr {27.0 * $side}]
+    set edge [expr {($compx - 1.0) * $side}]
     rect m6 [expr {min($x, $edge) - 0.8}] [expr {$compy - 1.0}] [expr {max($x, $edge) + 0.8}] [expr {$compy + 1.0}]
     rect m5 [expr {$x - 0.5}] [expr {$compy - 0.5}] [expr {$x + 0.5}] [expr {$compy + 0.5}]
     rect via5 [expr {$x - 0.31}] [expr {$compy - 0.31}] [expr {$x + 0.31}] [expr {$compy + 0.31}]
     rect via4 [expr {$x - 0.1}] [expr {$compy - 0.1}] [expr {$x + 0.1}] [expr {$compy + 0.1}]
     rect m4 [expr {$x - 0.15}] [expr {$compy - 0.25}] [expr {$x + 0.15}] [expr {$compy + 0.25}]
-    set rail [expr {33.0 * $side}]
-    rect m5 [expr {min($rail, 31.0 * $side) - 0.5}] [expr {$compy - 1.0}] [expr {max($rail, 31.0 * $side) + 0.5}] [expr {$compy + 1.0}]
+    set rail [expr {$rails * $side}]
+    set plate [expr {($compx + $compside / 2.0 - 0.4) * $side}]
+    rect m5 [expr {min($rail, $plate) - 0.5}] [expr {$compy - 1.0}] [expr {max($rail, $plate) + 0.5}] [expr {$compy + 1.0}]
     foreach y [list [expr {$compy - 0.4}] [expr {$compy + 0.4}]] {
         rect m4 [expr {$rail - 0.15}] [expr {$y - 0.25}] [expr {$rail + 0.15}] [expr {$y + 0.25}]
         rect via4 [expr {$rail - 0.1}] [expr {$y - 0.1}] [expr {$rail + 0.1}] [expr {$y + 0.1}]
@@ -477,17 +568,22 @@ proc bottomplate {x top} {
 }
 
 # Metal4 risers between rows
-riser 0.0 [list A:TAIL [tappoint C1 0.0] [tappoint C2 0.0]]
-riser -0.9 {B:FP C1:FP C2:FP D.g:FP D:FP E:FP}
-riser 0.9 {B:FN C1:FN C2:FN D.g:FN D:FN E:FN}
+riser 0.0 {A:TAIL C1:TAIL C2:TAIL}
+riser -0.9 {B:FP C1.g:FP C1:FP C2:FP D:FP E:FP F:FP}
+riser 0.9 {B:FN C1.g:FN C1:FN C2:FN D:FN E:FN F:FN}
+riser -1.7 {A:VBS D.g:VBS}
 riser -2.55 [list A:SP [tappoint B -2.55] [list -2.55 $restop]]
 riser 2.55 [list A:SN [tappoint B 2.55] [list 2.55 $restop]]
 riser -4.5 [list B.g:HOLDP TN:HOLDP TP:HOLDP [topplate -4.5]]
 riser 4.5 [list B.g:HOLDN TN:HOLDN TP:HOLDN [topplate 4.5]]
-riser -7.5 {B:OUTP B.g:OUTP E:OUTP TN:OUTP TP:OUTP}
-riser 7.5 {B:OUTN B.g:OUTN E:OUTN TN:OUTN TP:OUTN}
+riser -7.5 {B:OUTP B.g:OUTP E:OUTP F:OUTP TN:OUTP TP:OUTP}
+riser 7.5 {B:OUTN B.g:OUTN E:OUTN F:OUTN TN:OUTN TP:OUTN}
 riser -6.6 {TN:MIDP TP:MIDP}
 riser 6.6 {TN:MIDN TP:MIDN}
+
+# cross each clamp path over to its switch
+riser -14.5 {F:CLN TN:CLN}
+riser 14.5 {F:CLP TN:CLP}
 
 # Run a VCMO riser between each output and its hold node, so that the
 # output's swing does not couple onto the stored offset.
@@ -497,15 +593,22 @@ riser -11.0 {A:LP B:LP}
 riser 11.0 {A:LN B:LN}
 riser -18.5 [list A:CS1 [tappoint B -18.5]]
 riser 18.5 [list A:CS2 [tappoint B 18.5]]
-riser -22.0 {A:GP D:GP E.g:GP}
-riser 22.0 {A:GN D:GN E.g:GN}
-riser -26.0 {B:CMC D.g:CMC D:CMC}
+riser -22.0 {C1:GP E.g:GP F:GP}
+riser 22.0 {C1:GN E.g:GN F:GN}
+riser -26.0 {B:CMC F.g:CMC F:CMC}
+riser -28.5 {A:BTP C1:BTP}
+riser 28.5 {A:BTN C1:BTN}
+riser -29.3 {C1:BDP F.g:BDP}
+riser 29.3 {C1:BDN F.g:BDN}
+riser [expr {-$resend}] [list C1.g:VFREF [list [expr {-$resend}] $resistor1]]
+riser $resend [list A:VC [list $resend $resistor1] F.g:VC]
 riser -16.5 {C1.g:INP C2.g:INP}
 riser 16.5 {C1.g:INN C2.g:INN}
 riser -23.3 [list TN:OUTP $compy]
 riser 23.3 [list TN:OUTN $compy]
 compplates -1
 compplates 1
+
 # Take both switch phases up on both sides, so that each hold node sees
 # the same clock coupling.
 riser -10.0 {TN.g:S1 TP.g:S1}
@@ -515,17 +618,19 @@ riser 10.9 {TN.g:S1 TP.g:S1}
 
 # supply rails, VDDA inside VSSA on both sides
 foreach side {-1 1} {
-    set x [expr {31.5 * $side}]
-    riser $x [list [tappoint A $x] B:VDDA [tappoint TP $x]]
+    set x [expr {$railv * $side}]
+    riser $x [list [tappoint A $x] B:VDDA [tappoint C1 $x] [tappoint C2 $x] [tappoint TP $x]]
     bottomplate $x [rowy TP tap]
-    set x [expr {33.0 * $side}]
-    riser $x [list B:VSSA [tappoint D $x] [tappoint E $x] [tappoint TN $x] [expr {$compy - 0.4}]]
+    set x [expr {$rails * $side}]
+    set items [list B:VSSA [tappoint D $x] [tappoint E $x] [tappoint F $x] [tappoint TN $x] [expr {$compy - 0.4}]]
+    if {$side > 0} { lappend items [list $x $resistor2] }
+    riser $x $items
 }
 draw_tracks
 
 # ports
-pin VDDA 1 m4 -31.5 [rowy A tap]
-pin VSSA 2 m4 -33.0 [rowy D tap]
+pin VDDA 1 m4 [expr {-$railv}] [rowy A tap]
+pin VSSA 2 m4 [expr {-$rails}] [rowy D tap]
 pin INP 3 m4 -16.5 [lindex [dict get $tracks C1.g:INP] 0]
 pin INN 4 m4 16.5 [lindex [dict get $tracks C1.g:INN] 0]
 pin OUTP 5 m4 -7.5 [lindex [dict get $tracks E:OUTP] 0]
@@ -538,12 +643,13 @@ lassign [dict get $tracks A.g:VBP] y x1 x2
 pin VBP 11 m3 $x1 $y
 lassign [dict get $tracks B.g:VBPC] y x1 x2
 pin VBPC 12 m3 $x1 $y
-lassign [dict get $tracks D.g:VBN] y x1 x2
-pin VBN 13 m3 $x1 $y
-# VBNC reaches no device in A1, so its label sits on a stub of Metal3.
+
+# VBN and VBNC reach no device in A1, so their labels sit on stubs of Metal3.
 set y [expr {[rowy A top] + 2.0}]
-rect m3 -29.15 [expr {$y - 0.3}] -28.85 [expr {$y + 0.3}]
-pin VBNC 14 m3 -29.0 $y
+foreach {name index x} {VBN 13 -27.0 VBNC 14 -29.0} {
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    pin $name $index m3 $x $y
+}
 pin VCMO 15 m4 -5.6 [lindex [dict get $tracks B.g:VCMO] 0]
 
 # check the top cell and write it

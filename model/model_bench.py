@@ -5,14 +5,13 @@ import concurrent.futures
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import kiezo_measure as measure  # noqa: E402
-from trip_static import SearchError, inline_includes, log_faults, signoff_environment  # noqa: E402
+from trip_static import SearchError, add_series_offset, render, run_deck, signoff_environment  # noqa: E402
 
 SERIES_OFFSET = 5e-3
 REFRESHES = 1000
@@ -56,24 +55,15 @@ TRIP_STIMULUS = (
     "point $&second_v $&second_slope $&second_at $&second_end 23e-3 27.3e-3",
 )
 
-# sample_phase.sp timing: S1 closes for the offset sample at 23 us, and the
-# loop is timed from 0.2 us later, after the charge that A1's output shares
-# with the hold capacitors as S1 closes
-OFFSET_SAMPLE_START = 23.2e-6
+# sample_phase.sp timing: the 5 mV series offset steps in as S1 closes for
+# the offset sample at 23 us, so A1's output holds no swing to share with the
+# hold capacitors, and the loop is timed from the end of that edge. The loop
+# settles in tens of nanoseconds at fast.
+OFFSET_SAMPLE_START = 23.005e-6
 
 
 class ModelError(Exception):
     pass
-
-
-def add_series_offset(text, offset):
-    """Put a voltage source in series with A1's positive input inside kiezo_analog."""
-    pattern = re.compile(r"^(XCORE\s+VDDA\s+VSSA\s+)INP(\s+INN\s.*)$", re.MULTILINE)
-    found = pattern.findall(text)
-    if len(found) != 1:
-        raise ModelError(f"{len(found)} core instances with INP on A1's input, expected exactly one")
-    return pattern.sub(lambda match: f"{match.group(1)}INP_SERIES{match.group(2)}\n"
-                                     f"VSERIES INP_SERIES INP {offset:.6e}", text)
 
 
 def check_trip_stimulus(text):
@@ -82,15 +72,6 @@ def check_trip_stimulus(text):
     for part in TRIP_STIMULUS:
         if " ".join(part.split()) not in flat:
             raise ModelError(f"the trip deck no longer holds '{part}', which model/kiezo_model_tb.sv repeats")
-
-
-def render(template, header, netlist, root, edit=None):
-    """A deck: title, the corner's header, the cells, and the template's body with its includes."""
-    title, _, body = template.partition("\n")
-    body = inline_includes(body, root)
-    if edit:
-        body = edit(body)
-    return "\n".join([f"* {title.strip()}", header.rstrip(), f".include {netlist}", body, ""])
 
 
 def read_echoes(path, keys):
@@ -113,27 +94,6 @@ def read_echoes(path, keys):
     if bad:
         raise ModelError(f"{path}: not finite: {', '.join(bad)}")
     return values
-
-
-def run_deck(folder, text, report):
-    """Run one deck on one thread in its own folder."""
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(text)
-    spiceinit = os.path.join(os.path.dirname(folder), ".spiceinit")
-    if os.path.isfile(spiceinit):
-        shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
-    log_path = os.path.join(folder, "run.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if result.returncode != 0:
-        raise ModelError(f"ngspice exited with {result.returncode}, see {log_path}")
-    faults = log_faults(log_path)
-    if faults:
-        raise ModelError(f"run voided by its log ({log_path}): {faults[0]}")
-    report(f"  {os.path.basename(folder)} done")
-    return log_path
 
 
 def loop_tau(times, values, start, final):
@@ -368,7 +328,7 @@ def main():
         if trip_failure is not None:
             raise trip_failure
         transistor, _ = measure.trip_from_points(os.path.join(folder, "trip", "trip_points.txt"))
-    except (ModelError, measure.MeasureError, OSError) as error:
+    except (ModelError, SearchError, measure.MeasureError, OSError) as error:
         # leave trip_match_uv unprinted, which fails its row, and keep the
         # model's own figures above for the rows that judge them
         print(f"model bench: no trip match, the two-ramp comparison failed: {error}", file=sys.stderr)

@@ -9,13 +9,13 @@ VREF reference_source 0 {vcm+25m}
 RREF reference_source ref 10k
 RSNS sense_source sns 10k
 
-* sample with no series offset, then with 5 mV at INP from 23 us, and hold
+* sample with no series offset, then with 5 mV at INP as S1 closes at 23 us, and hold
 * that for 58 us with SNS 25 mV below REF before driving it 25 mV above
 VS1 s1 0 PWL(0 {vddd} 20u {vddd} 20.005u 0 23u 0 23.005u {vddd} 40u {vddd} 40.005u 0)
 VS2 s2 0 PWL(0 0 40.5u 0 40.505u {vddd})
 VS3 s3 0 PWL(0 0 41.5u 0 41.505u {vddd})
 VSNS sense_source 0 PWL(0 {vcm} 100u {vcm} 100.1u {vcm+50m})
-VOS inp selp PWL(0 0 21u 0 21.005u 5m)
+VOS inp selp PWL(0 0 23u 0 23.005u 5m)
 
 .control
 save v(holdp) v(holdn) v(outp) v(outn)

@@ -14,6 +14,16 @@ XS1NO OUTN MIDN S1 S1B VDDA VSSA kiezo_tgate
 XS1NH MIDN HOLDN S1 S1B VDDA VSSA kiezo_tgate
 XS1NM MIDN VCMO S1B S1 VDDA VSSA kiezo_tgate
 
+* output clamp, on while S1 is open
+* Each path is a 0.5u by 10u diode and a switch to the other output. The
+* clamp holds the clipped swing near 0.35 V, so comparison starts close to
+* balance. It is off while S1 samples, where its leak at the stored swing
+* would cost A1 gain at fast, and at balance it carries no current.
+XMCP OUTP OUTP CLP VSSA sg13_lv_nmos w=0.5u l=10u ng=1 m=1
+XMSP CLP S1B OUTN VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XMCN OUTN OUTN CLN VSSA sg13_lv_nmos w=0.5u l=10u ng=1 m=1
+XMSN CLN S1B OUTP VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+
 * hold capacitors, 36.4 um square for 2 pF
 XCHP HOLDP VDDA cap_cmim w=36.4u l=36.4u m=1
 XCHN HOLDN VDDA cap_cmim w=36.4u l=36.4u m=1

@@ -165,7 +165,7 @@ class Decks(unittest.TestCase):
         self.assertIn("VSERIES INP_SERIES INP 5.000000e-03", edited)
 
     def test_series_offset_needs_one_core(self):
-        with self.assertRaises(bench.ModelError):
+        with self.assertRaises(bench.SearchError):
             bench.add_series_offset("XBIAS VDDA VSSA VBP kiezo_bias\n", 5e-3)
 
     def test_trip_stimulus(self):

@@ -1,0 +1,144 @@
+Offset range
+============
+
+kiezo cancels A1's offset by storing a correction on the hold capacitors,
+which A2 turns into a current in A1's folded nodes. The stored difference is
+about Vos1·gm1/gm2, so a large Vos1 swings the hold nodes and A1's internal
+nodes far from their balanced levels. Past some size A1 leaves its linear
+range and the trip error grows faster than the loop gain alone predicts. The
+offset_range row holds the trip error at a Vos1 of 8 mV, of either sign, to
+the same 0.5 mV as trip_error.
+
+The offsetrange bench
+---------------------
+
+The offsetrange bench runs the trip bench's deck, with its two ramps of SNS
+and its zero-slope reading, twice for each corner and point. A voltage source
+is placed in series with A1's positive input inside kiezo_analog, once at
++8 mV and once at −8 mV. The source is added to a copy of the deck that the
+bench writes into its run folder, and the product netlist is left as it is.
+Both decks run at once, one ngspice process each.
+
+A positive source raises A1's positive input above INP, so the circuit trips
+early and its error is negative. The bench prints three figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - trip_plus_uv
+     - rising trip point minus 25 mV with +8 mV in series
+   * - trip_minus_uv
+     - rising trip point minus 25 mV with −8 mV in series
+   * - offset_range_uv
+     - the larger magnitude of the two, judged by the row
+
+The offset_range row runs at tt, slow and fast, at vcm 0 and 0.3 V, with
+nominal devices, and its limit is 500 µV. To check another size, set the
+series_mv parameter, for example:
+
+.. code-block:: sh
+
+   signoff sim signoff/kiezo.toml offsetrange --corner slow --at series_mv=4
+
+The bench exits with an error and prints no figure when either run fails,
+logs an error, or leaves no trip reading that the trip bench's measurement
+accepts.
+
+Check against the DC deck
+-------------------------
+
+The offset_dc deck finds the same error at DC. It stores the correction with
+S1 closed and both inputs on REF, then forces the hold nodes to the stored
+voltages, opens S1, selects SNS and servos SNS until A1's differential output
+is zero. It prints the SNS minus REF that it needs as residual_uv. Its offset
+parameter is a source in series with A1's positive input, signed as in the
+offsetrange bench. The DC deck leaves out the switches' charge injection, the
+droop over a refresh and the comparator's threshold, so the two can differ
+by a few microvolts. They must agree within 20 µV.
+
+The check was run once at slow, the corner with the largest errors, with the
+drawn core extracted, the other blocks as schematics and nominal devices:
+
+.. code-block:: sh
+
+   signoff sim signoff/kiezo.toml offsetrange --corner slow --at vcm=0,0.3 --at series_mv=4,8
+   signoff sim signoff/kiezo.toml offset_dc --corner slow --at vcm=0,0.3 --at offset=0.004,-0.004,0.008,-0.008
+
+Both ran on commit c222ac8 with the offsetrange bench added to the working
+tree. The difference below is the trip deck's figure minus the DC deck's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vcm
+     - Series source
+     - Trip deck
+     - DC deck
+     - Difference
+   * - 0
+     - +4 mV
+     - −31.2 µV
+     - −28.5 µV
+     - −2.7 µV
+   * - 0
+     - −4 mV
+     - +36.1 µV
+     - none (see below)
+     - none
+   * - 0
+     - +8 mV
+     - −259.2 µV
+     - −252.4 µV
+     - −6.8 µV
+   * - 0
+     - −8 mV
+     - +267.1 µV
+     - +251.8 µV
+     - +15.3 µV
+   * - 0.3 V
+     - +4 mV
+     - −32.7 µV
+     - −30.6 µV
+     - −2.2 µV
+   * - 0.3 V
+     - −4 mV
+     - +38.3 µV
+     - +30.5 µV
+     - +7.7 µV
+   * - 0.3 V
+     - +8 mV
+     - −294.9 µV
+     - −288.6 µV
+     - −6.3 µV
+   * - 0.3 V
+     - −8 mV
+     - +303.4 µV
+     - +287.3 µV
+     - +16.0 µV
+
+Seven of the eight pairs agree within 20 µV, the largest difference being
++16.0 µV at −8 mV and vcm 0.3 V. The trip deck's error is the larger in
+magnitude in every pair. The part of the difference that follows the sign of
+the source is about 1.4 µV for each mV of source, and the part that does not
+is +3 to +5 µV. The latter is of the order of the trip error that the trip
+deck shows with no series source (Static trip check, "Results"). The former
+would come from a droop of the stored difference that grows with its size,
+which the DC deck leaves out, but this has not been checked further.
+
+From 4 mV to 8 mV the error grows by a factor of seven to nine rather than
+two, which is the loss of linearity that the row is there to catch. At slow
+and 8 mV the worst error is 303.4 µV, within the 500 µV limit.
+
+The DC deck gave no usable figure at −4 mV and vcm 0. Its hold-and-servo
+operating point failed gmin and source stepping, and the transient operating
+point that ngspice fell back on printed a residual_uv of 215,683 µV, with
+A1's output 2.16 mV from zero. The servo had not closed there, and the log
+held no error line, so the figure was printed as if it were valid. That pair
+is unchecked. The deck now logs an error, and signoff drops the run, when the
+servo ends more than 20 mV from balance or the offset it finds exceeds
+50 mV.
+
+The first run of the bench, at tt and vcm 0 on the same tree, gave −174.4 µV
+at +8 mV and +186.6 µV at −8 mV.

@@ -87,6 +87,7 @@ You need the `signoff` command, the project's sign-off tool. Only a last line of
     make sim       # whole circuit at typical: sampling, comparison and a trip
     make corners   # main at tt, slow and fast, both common-mode ends
     make mc        # trip at tt, slow and fast, both common-mode ends, over 30 fixed-seed mismatch samples; prints each error, mean and sigma
+    make mc-tail   # A1's offset stored, held and servoed at DC at tt, slow and fast, both common-mode ends, over 500 fixed-seed mismatch samples on the extracted core and the schematic, then each device group's share of Vos1 over 100 samples at slow; prints sigma, widest correction and worst residual
     make trip-check # static search of the trip point against the trip bench at tt and slow, side by side
     make crossings # shortest bench of each block at five supply, temperature and process crossings (doc/crossings.rst)
     make model     # real-number model at tt, slow and fast: block runs, trip against the transistors, 1,000 refreshes
