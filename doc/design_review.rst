@@ -125,7 +125,7 @@ the extracted core.
      - serious
      - A2's degeneration is a quarter of its first value, so the stored
        difference is about 7.5 times Vos1. The folding sinks are seven
-       3.6 µm by 4 µm units a side on their own diode, the CMFB shares three
+       3.6 µm by 6 µm units a side on their own diode, the CMFB shares three
        3.3 µm by 0.5 µm segments, and FP and FN follow VFREF (R16). A
        switched clamp between the outputs keeps prop_delay, which the weaker
        CMFB had lengthened (Design failures, "Too little CMFB authority

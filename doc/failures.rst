@@ -584,3 +584,22 @@ bench at fast on the schematic). The deck now steps the offset in as S1
 closes, so A1's output has no swing to share, and the loop is timed from the
 end of that edge. The same run then gave a loop time constant of 0.123 µs at
 fast.
+
+Folding sinks too short for the offset range at fast
+----------------------------------------------------
+
+With the sinks 3.6 µm by 4 µm, the offsetrange bench on the extracted core
+of commit 41a4a03 gave −65.7 µV and +99.6 µV at fast, vcm 0.3 V, with 8 mV in series, within
+0.4 µV of the ±100 µV that the design aims at. The trip error with a series
+offset is about Vos1/(1 + gm2·Rout), where Rout is A1's output resistance
+while S1 samples. At fast, 105 °C, each sink conducted 1.3 µS at 2.6 µA on
+FP, and the fourteen sinks and two shares set the resistance under the
+boosted cascodes. The sinks are now 6 µm long. On the schematic the same
+bench went from −52.5 and +92.5 µV to −34.0 and +67.2 µV, the output common
+mode stayed within 15 mV of VCMO, and prop_delay at slow came to 0.41 µs.
+At 8 µm the error fell to −27.7 and +53.0 µV, but the output common mode
+rose 37 mV above VCMO at fast. Halving A2's degeneration again
+(5.5 µm segments) gave −32.7 and +72.5 µV as well, but raised the stored
+noise from 50 µV to 61 µV at fast and left the autozero bench a step too
+small to time. The schematic figures in this entry come from signoff sim
+runs on trial copies of the schematic netlists.

@@ -18,7 +18,7 @@ GDS that ``make layout`` builds, here from the same layout script as the
 Floorplan
 ---------
 
-The GDS that ``make layout`` writes is 81.2 µm wide and 125.35 µm tall. The
+The GDS that ``make layout`` writes is 81.2 µm wide and 132.75 µm tall. The
 hold capacitors set the width. Every device row is placed symmetrically about
 the input pair's axis. Where a row holds a mirrored pair, the P side (FP,
 OUTP, HOLDP) is on the left and the N side on the right. From the top down
@@ -46,9 +46,9 @@ you find:
      - the VFREF divider, R1 above R2, each a 60 µm rhigh bar along the
        strip
      - substrate
-   * - D
-     - folding sinks M9 to M20, M46 and M47 with their diode M70 on the
-       axis
+   * - D1, D2
+     - folding sinks M9 to M20, M46 and M47, seven in D1 around their diode
+       M70 on the axis and eight in D2
      - substrate
    * - E
      - NMOS cascodes M23 and M24, clamps M44 and M45
@@ -71,16 +71,14 @@ you find:
 Each row has its gate tracks above the devices and its tap strip and
 source/drain tracks below. Metal2 drops from every terminal to a Metal3
 track, and Metal4 risers join the rows. VDDA and VSSA run as Metal4 rails at
-both edges, 35.3 µm and 36.8 µm from the axis. The fifteen units of row D
-reach 37.3 µm out, so the outer sinks sit under both rails and the row's tap
-strip runs out beneath them. Every sink has its drain on the column nearer
-the axis, which keeps the outer columns, on VSSA, clear of the rail's tap
-via. The input pair's body is VDDA, so its source columns reach TAIL through
-a Metal3 track of their own and the tap strips of rows C1 and C2 run out to
-the VDDA rails. The hold capacitors' bottom plates reach the VDDA rails
-through Metal5 tabs above them, and their top plates leave in TopMetal1 and
-step down to Metal4 through a Metal5 island. Every well is tied inside the
-cell, and VSSA is the only substrate tie.
+both edges, 35.3 µm and 36.8 µm from the axis. The sink rows reach 27.8 µm
+from the axis, and their tap strips run out to the VSSA rails like those of
+rows E and F. The input pair's body is VDDA, so its source columns reach
+TAIL through a Metal3 track of their own and the tap strips of rows C1 and
+C2 run out to the VDDA rails. The hold capacitors' bottom plates reach the
+VDDA rails through Metal5 tabs above them, and their top plates leave in
+TopMetal1 and step down to Metal4 through a Metal5 island. Every well is
+tied inside the cell, and VSSA is the only substrate tie.
 
 Matching
 --------
@@ -91,22 +89,26 @@ M7 (gate on INP, drain on FN) and B is M8 (gate on INN, drain on FP), so the
 centroids of M7 and M8 coincide in both directions. A dummy finger closes
 each end of both rows, with its gate and both columns on TAIL.
 
-The folding sinks run as ABABBAB, M70, ABAABAB along row D, with A on FP and
-B on FN. Seven units a side cannot form a plain mirror image, so the right
-half is the left half mirrored with A and B swapped. On the left the A units
-sit 7, 5 and 2 pitches from the axis and the B units 6, 4, 3 and 1. Both
-sets add up to 14 pitches, so the centroids of FP and FN lie on their diode
-M70 at the axis, and their second moments are equal as well. Each booster
-pair is one four-finger device in the order M60, M42, M42, M60, so the two
-devices share a centroid, and the N side's pair mirrors it. In row A, M69
-sits on the axis between the VC sources M66 and M67, and the tail, load,
-CMFB, booster and A2 sources follow in mirrored pairs outwards. Each CMFB
-share is one three-finger stack whose inner columns are CP1 and CP2 (CN1 and
-CN2). The share stacks, the booster mirrors, the cascodes M23 and M24, and
-M25 and M26, are mirror images on either side of the axis, as are A2's pair
-M5 and M6, each in its own well next to the axis. R1 and R2 run side by side
-over their whole length. The hold capacitors, the T-switches and the
-compensation capacitors are mirrored about the same axis.
+The folding sinks are a two-dimensional common centroid in rows D1 and D2
+at a 7 µm pitch, with A on FP and B on FN. D1 runs ABB, M70, AAB and D2 runs
+ABBABAAB, the units of D2 sitting half a pitch off those of D1. Seven units
+a side cannot form a plain mirror image, so each row is its own mirror image
+with A and B swapped. Each row holds as many A units as B units (three in
+D1, four in D2), so the centroids of FP and FN coincide on the axis between
+the two rows, and M70 sits on the axis at the centre of D1. Their second
+moments along the rows are equal as well. Every sink has its drain on the
+column nearer the axis.
+
+Each booster pair is one four-finger device in the order M60, M42, M42, M60,
+so the two devices share a centroid, and the N side's pair mirrors it. In
+row A, M69 sits on the axis between the VC sources M66 and M67, and the
+tail, load, CMFB, booster and A2 sources follow in mirrored pairs outwards.
+Each CMFB share is one three-finger stack whose inner columns are CP1 and
+CP2 (CN1 and CN2). The share stacks, the booster mirrors, the cascodes M23
+and M24, and M25 and M26, are mirror images on either side of the axis, as
+are A2's pair M5 and M6, each in its own well next to the axis. R1 and R2
+run side by side over their whole length. The hold capacitors, the
+T-switches and the compensation capacitors are mirrored about the same axis.
 
 The output clamp is drawn as two mirrored paths, so OUTP and OUTN carry the
 same load. The diode XMCP sits left of the axis in row F and XMCN right,
@@ -215,7 +217,9 @@ Results
 
 All figures below come from ``signoff run -j 4 signoff/kiezo_core.toml``
 on the extracted layout, which passed with DRC clean, LVS matching 94
-devices and 15 ports, and the planted fault caught.
+devices and 15 ports, and the planted fault caught. The wiring capacitance
+is the sum of the capacitors in build/extracted/kiezo_core.spice, as written
+by ``signoff extract signoff/kiezo_core.toml kiezo_core`` before that run.
 
 .. list-table::
    :header-rows: 1
@@ -223,9 +227,9 @@ devices and 15 ports, and the planted fault caught.
    * - Figure
      - Value
    * - Drawn area (bounding box)
-     - 10178 µm²
+     - 10779 µm²
    * - Wiring capacitance
-     - 607.4 fF
+     - 632.2 fF
 
 The row core_a1_gain holds A1's differential DC gain through the extracted
 core at least at 40 dB. Its bench, benches/core_gain.sp, opens S1, holds the
@@ -242,19 +246,19 @@ sources set to kiezo_bias's operating point at tt (its schematic, 1.2 V,
      - vcm 0 V
      - vcm 0.3 V
    * - tt
-     - 78.99 dB
-     - 78.75 dB
+     - 79.48 dB
+     - 79.20 dB
    * - slow
-     - 82.06 dB
-     - 81.97 dB
+     - 82.76 dB
+     - 82.67 dB
    * - fast
-     - 53.09 dB
-     - 52.04 dB
+     - 56.88 dB
+     - 55.98 dB
 
 The same bench on the schematic core (``signoff sim -j 4
 signoff/kiezo_core.toml core_gain --schematic --corner tt,slow,fast --at
-vcm=0,0.3``) gave 79.83 dB at tt, 83.95 dB at slow and 53.01 dB at fast, all
-at vcm 0, so the extracted core loses 0.8 dB at tt and 1.9 dB at slow and
+vcm=0,0.3``) gave 80.36 dB at tt, 84.82 dB at slow and 56.84 dB at fast, all
+at vcm 0, so the extracted core loses 0.9 dB at tt and 2.1 dB at slow and
 nothing at fast.
 
 Problems met
@@ -295,7 +299,7 @@ Problems met
        which are 36.4 µm tall
      - the gap on the axis only holds A2's short resistors
      - R1 and R2 are placed turned by 90 degrees, along a strip of their own
-       between rows C2 and D
+       between rows C2 and D1
    * - each hold node coupled 0.51 fF to its output when the compensation
        capacitors sat between the switch rows
      - their top plates came within 4 µm of the hold capacitors' top plates
@@ -306,6 +310,11 @@ Problems met
      - CLP and CLN crossed the axis on two track heights
      - both run out on one height and CLP crosses on a short track of its
        own
+   * - fifteen folding sinks 6 µm long no longer fit in one row
+     - at a 7 µm pitch the outer units would reach 52 µm from the axis,
+       past both rails
+     - the sinks are split over rows D1 and D2 as a two-dimensional common
+       centroid
    * - a script error in Magic still ends with exit status 0
      - Magic stops the script and quits normally
      - ``make layout`` checks for the GDS that the script writes last

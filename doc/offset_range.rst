@@ -9,6 +9,28 @@ range and the trip error grows faster than the loop gain alone predicts. The
 offset_range row holds the trip error at a Vos1 of 8 mV, of either sign, to
 the same 0.5 mV as trip_error.
 
+How A1 keeps its range
+----------------------
+
+Three choices keep A1 linear while it carries the stored correction.
+
+* A2's degeneration is four 0.5 µm by 11 µm rhigh segments, so gm1/gm2 is
+  about 8, and 8 mV of Vos1 needs only 60 mV to 75 mV of stored difference,
+  which A1 carries as a swing of about ±35 mV on each output.
+* The folded nodes FP and FN are held at VFREF by a PMOS pair booster on each
+  side. VFREF is half the voltage of a long NMOS diode, so it follows the
+  sinks' threshold over process and temperature, and the sinks and cascodes
+  keep their headroom at every corner.
+* The devices that set most of Vos1 are large. The seven folding sinks a
+  side are 3.6 µm by 6 µm units mirrored from their own diode, and the CMFB
+  shares are three 3.3 µm by 0.5 µm segments in series, 1.1 times the CMC
+  current.
+
+The smaller shares leave the CMFB too little authority to hold a clipped
+output down, so a clamp between OUTP and OUTN, switched off while S1 samples,
+limits the clipped swing to about 0.35 V and keeps prop_delay short (Design
+failures, "Too little CMFB authority slowed the comparison").
+
 The offsetrange bench
 ---------------------
 
@@ -59,7 +81,9 @@ droop over a refresh and the comparator's threshold, so the two can differ
 by a few microvolts. They must agree within 20 µV.
 
 The check was run once at slow, the corner with the largest errors, with the
-drawn core extracted, the other blocks as schematics and nominal devices:
+drawn core extracted, the other blocks as schematics and nominal devices. It
+was run on the first landing's A1, before the changes above, and checks the
+method rather than the present circuit:
 
 .. code-block:: sh
 

@@ -275,7 +275,8 @@ set resistor1 [expr {$cursor - 0.8}]
 set resistor2 [expr {$resistor1 - 1.7}]
 set cursor [expr {$resistor2 - 0.8}]
 
-row D 3.6 {VBS} {FP FN}
+row D1 3.6 {VBS} {FP FN}
+row D2 3.6 {VBS} {FP FN}
 row E 6 {{GP GN}} {{FP FN} {OUTP OUTN}}
 row F 3.3 {{CMC VC} {BDP BDN}} {{FP FN} {GP GN} {OUTP OUTN CMC} {CLN CLP} CROSS}
 row TN 0.5 {S1 S1B} {{OUTP OUTN} VCMO {MIDP MIDN} {HOLDP HOLDN} {CLN CLP}}
@@ -391,36 +392,37 @@ place XA1_XR2 rhigh 0 $resistor2 {w 0.5 l 60 guard 0 bar 0} {} 90
 rect m2 [expr {-$resend - 0.15}] $resistor2 [expr {-$resend + 0.15}] $resistor1
 rect m2 $resend [expr {$resistor2 - 0.15}] $rails [expr {$resistor2 + 0.15}]
 
-# folding sinks on VBS, FP (A) and FN (B) units as ABABBAB, M70, ABAABAB
-# 3.6u by 4u, seven unit sinks a side, 14 um2 each keeps their mismatch
-# share of Vos1 small
-# Seven a side cannot mirror, so the right half is the left half mirrored
-# with A and B swapped. The left A units lie 7, 5 and 2 pitches out and the
-# B units 6, 4, 3 and 1, so both centroids fall on M70.
-# Drains face the axis, so the outer columns, on VSSA, stay clear of the
-# rail's tap via.
+# folding sinks on VBS, FP (A) and FN (B) units in two rows
+# 3.6u by 6u, seven unit sinks a side, 21.6 um2 each keeps their share of
+# Vos1 small and the long channel keeps their output conductance low at fast
+# D1 runs ABB, M70, AAB and D2 runs ABBABAAB at a 7 um pitch. Each row is
+# its own mirror image with A and B swapped and holds as many A units as B
+# units, so the FP and FN centroids meet on the axis between the rows, and
+# their second moments along the rows are equal.
 # M70 on the axis is the same unit as a diode, so the sinks track it at
 # every corner.
-set sinks {XA1_XM9 FP XA1_XM15 FN XA1_XM10 FP XA1_XM16 FN XA1_XM17 FN XA1_XM11 FP XA1_XM18 FN
-           XA1_XM70 VBS
-           XA1_XM12 FP XA1_XM19 FN XA1_XM13 FP XA1_XM46 FP XA1_XM20 FN XA1_XM14 FP XA1_XM47 FN}
-set i 0
-foreach {name drain} $sinks {
-    set x [expr {5.0 * ($i - 7)}]
-    if {$drain eq "VBS"} {
-        set columns {"" -}
-    } else {
-        set columns [expr {$i < 7 ? [list - $drain] : [list $drain -]}]
+set sinks {
+    D1 {XA1_XM9 FP XA1_XM15 FN XA1_XM16 FN XA1_XM70 VBS XA1_XM10 FP XA1_XM11 FP XA1_XM17 FN}
+    D2 {XA1_XM12 FP XA1_XM18 FN XA1_XM19 FN XA1_XM13 FP XA1_XM20 FN XA1_XM14 FP XA1_XM46 FP XA1_XM47 FN}
+}
+foreach {rowname units} $sinks {
+    set count [expr {[llength $units] / 2}]
+    set k 0
+    foreach {name drain} $units {
+        set x [expr {7.0 * ($k - ($count - 1) / 2.0)}]
+        if {$drain eq "VBS"} {
+            set columns {"" -}
+        } else {
+            set columns [expr {$x < 0 ? [list - $drain] : [list $drain -]}]
+        }
+        mos $name sg13_lv_nmos $x $rowname {w 3.6 l 6 nf 1} $columns {VBS}
+        incr k
     }
-    mos $name sg13_lv_nmos $x D {w 3.6 l 4 nf 1} $columns {VBS}
-    incr i
+    tap $rowname p [expr {-$rails - 0.15}] [expr {$rails + 0.15}]
 }
 
 # tie M70's gate to its drain
 gatetie XA1_XM70 0 0
-
-# Run the tap out under the outer sources, which sit past the VSSA rail.
-tap D p -37.5 37.5
 
 # NMOS cascodes, 24u by 2u in four fingers, wide, weak inversion at 3 uA
 mos XA1_XM23 sg13_lv_nmos -5.5 E {w 6 l 2 nf 4} {OUTP FP OUTP FP OUTP} {GP GP GP GP}
@@ -569,9 +571,9 @@ proc bottomplate {x top} {
 
 # Metal4 risers between rows
 riser 0.0 {A:TAIL C1:TAIL C2:TAIL}
-riser -0.9 {B:FP C1.g:FP C1:FP C2:FP D:FP E:FP F:FP}
-riser 0.9 {B:FN C1.g:FN C1:FN C2:FN D:FN E:FN F:FN}
-riser -1.7 {A:VBS D.g:VBS}
+riser -0.9 {B:FP C1.g:FP C1:FP C2:FP D1:FP D2:FP E:FP F:FP}
+riser 0.9 {B:FN C1.g:FN C1:FN C2:FN D1:FN D2:FN E:FN F:FN}
+riser -1.7 {A:VBS D1.g:VBS D2.g:VBS}
 riser -2.55 [list A:SP [tappoint B -2.55] [list -2.55 $restop]]
 riser 2.55 [list A:SN [tappoint B 2.55] [list 2.55 $restop]]
 riser -4.5 [list B.g:HOLDP TN:HOLDP TP:HOLDP [topplate -4.5]]
@@ -622,7 +624,7 @@ foreach side {-1 1} {
     riser $x [list [tappoint A $x] B:VDDA [tappoint C1 $x] [tappoint C2 $x] [tappoint TP $x]]
     bottomplate $x [rowy TP tap]
     set x [expr {$rails * $side}]
-    set items [list B:VSSA [tappoint D $x] [tappoint E $x] [tappoint F $x] [tappoint TN $x] [expr {$compy - 0.4}]]
+    set items [list B:VSSA [tappoint D1 $x] [tappoint D2 $x] [tappoint E $x] [tappoint F $x] [tappoint TN $x] [expr {$compy - 0.4}]]
     if {$side > 0} { lappend items [list $x $resistor2] }
     riser $x $items
 }
@@ -630,7 +632,7 @@ draw_tracks
 
 # ports
 pin VDDA 1 m4 [expr {-$railv}] [rowy A tap]
-pin VSSA 2 m4 [expr {-$rails}] [rowy D tap]
+pin VSSA 2 m4 [expr {-$rails}] [rowy D1 tap]
 pin INP 3 m4 -16.5 [lindex [dict get $tracks C1.g:INP] 0]
 pin INN 4 m4 16.5 [lindex [dict get $tracks C1.g:INN] 0]
 pin OUTP 5 m4 -7.5 [lindex [dict get $tracks E:OUTP] 0]

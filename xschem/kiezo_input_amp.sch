@@ -64,74 +64,74 @@ C {devices/lab_pin.sym} 170 -370 0 1 {name=l31 lab=FP}
 C {devices/lab_pin.sym} 170 -400 0 1 {name=l32 lab=VDDA}
 T {same as M7, drain on FP} 220 -410 0 0 0.2 0.2 {}
 T {folding sinks: pair, load and A2 current less the CMFB share} -400 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M9 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M9 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l33 lab=FP}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l34 lab=VBS}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l36 lab=VSSA}
-T {seven unit sinks a side, about 6 uA with the sink near its saturation edge; 14 um2 each keeps their share of Vos1 small} 70 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 -150 0 0 {name=M10 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {seven units a side carry the pair, load and A2 currents less the CMFB share; 21.6 um2 each keeps their part of Vos1 small, and the long channel their drain conductance on FP low at fast} 70 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 -150 0 0 {name=M10 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -180 0 1 {name=l37 lab=FP}
 C {devices/lab_pin.sym} 130 -150 0 0 {name=l38 lab=VBS}
 C {devices/lab_pin.sym} 170 -120 0 1 {name=l39 lab=VSSA}
 C {devices/lab_pin.sym} 170 -150 0 1 {name=l40 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=M11 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=M11 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l41 lab=FP}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=l42 lab=VBS}
 C {devices/lab_pin.sym} 320 -120 0 1 {name=l43 lab=VSSA}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l44 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -150 0 0 {name=M12 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -150 0 0 {name=M12 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 470 -180 0 1 {name=l45 lab=FP}
 C {devices/lab_pin.sym} 430 -150 0 0 {name=l46 lab=VBS}
 C {devices/lab_pin.sym} 470 -120 0 1 {name=l47 lab=VSSA}
 C {devices/lab_pin.sym} 470 -150 0 1 {name=l48 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=M13 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=M13 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=l49 lab=FP}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l50 lab=VBS}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l51 lab=VSSA}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l52 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -150 0 0 {name=M14 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -150 0 0 {name=M14 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 770 -180 0 1 {name=l53 lab=FP}
 C {devices/lab_pin.sym} 730 -150 0 0 {name=l54 lab=VBS}
 C {devices/lab_pin.sym} 770 -120 0 1 {name=l55 lab=VSSA}
 C {devices/lab_pin.sym} 770 -150 0 1 {name=l56 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=M46 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=M46 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l57 lab=FP}
 C {devices/lab_pin.sym} 880 -150 0 0 {name=l58 lab=VBS}
 C {devices/lab_pin.sym} 920 -120 0 1 {name=l59 lab=VSSA}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l60 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -150 0 0 {name=M15 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -150 0 0 {name=M15 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1070 -180 0 1 {name=l61 lab=FN}
 C {devices/lab_pin.sym} 1030 -150 0 0 {name=l62 lab=VBS}
 C {devices/lab_pin.sym} 1070 -120 0 1 {name=l63 lab=VSSA}
 C {devices/lab_pin.sym} 1070 -150 0 1 {name=l64 lab=VSSA}
 T {same seven on FN} 1120 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -150 0 0 {name=M16 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -150 0 0 {name=M16 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -180 0 1 {name=l65 lab=FN}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l66 lab=VBS}
 C {devices/lab_pin.sym} 1220 -120 0 1 {name=l67 lab=VSSA}
 C {devices/lab_pin.sym} 1220 -150 0 1 {name=l68 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 -150 0 0 {name=M17 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 -150 0 0 {name=M17 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1370 -180 0 1 {name=l69 lab=FN}
 C {devices/lab_pin.sym} 1330 -150 0 0 {name=l70 lab=VBS}
 C {devices/lab_pin.sym} 1370 -120 0 1 {name=l71 lab=VSSA}
 C {devices/lab_pin.sym} 1370 -150 0 1 {name=l72 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=M18 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=M18 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -180 0 1 {name=l73 lab=FN}
 C {devices/lab_pin.sym} 1480 -150 0 0 {name=l74 lab=VBS}
 C {devices/lab_pin.sym} 1520 -120 0 1 {name=l75 lab=VSSA}
 C {devices/lab_pin.sym} 1520 -150 0 1 {name=l76 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -150 0 0 {name=M19 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -150 0 0 {name=M19 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 -180 0 1 {name=l77 lab=FN}
 C {devices/lab_pin.sym} 1630 -150 0 0 {name=l78 lab=VBS}
 C {devices/lab_pin.sym} 1670 -120 0 1 {name=l79 lab=VSSA}
 C {devices/lab_pin.sym} 1670 -150 0 1 {name=l80 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -150 0 0 {name=M20 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -150 0 0 {name=M20 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -180 0 1 {name=l81 lab=FN}
 C {devices/lab_pin.sym} 1780 -150 0 0 {name=l82 lab=VBS}
 C {devices/lab_pin.sym} 1820 -120 0 1 {name=l83 lab=VSSA}
 C {devices/lab_pin.sym} 1820 -150 0 1 {name=l84 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1950 -150 0 0 {name=M47 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 -150 0 0 {name=M47 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1970 -180 0 1 {name=l85 lab=FN}
 C {devices/lab_pin.sym} 1930 -150 0 0 {name=l86 lab=VBS}
 C {devices/lab_pin.sym} 1970 -120 0 1 {name=l87 lab=VSSA}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 2080 -150 0 0 {name=l90 lab=VBP}
 C {devices/lab_pin.sym} 2120 -120 0 1 {name=l91 lab=VBS}
 C {devices/lab_pin.sym} 2120 -150 0 1 {name=l92 lab=VDDA}
 T {one bias unit into the sinks' own diode} 2170 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -150 0 0 {name=M70 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 -150 0 0 {name=M70 l=6u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2270 -180 0 1 {name=l93 lab=VBS}
 C {devices/lab_pin.sym} 2230 -150 0 0 {name=l94 lab=VBS}
 C {devices/lab_pin.sym} 2270 -120 0 1 {name=l95 lab=VSSA}

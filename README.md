@@ -54,7 +54,7 @@ Trip error over 30 fixed-seed mismatch samples, from the trip_error runs of the 
 | fast | 0 | 30.4 µV | 56.8 µV | −81.4 µV | 126.6 µV |
 | fast | 0.3 V | 28.2 µV | 53.4 µV | −77.0 µV | 119.3 µV |
 
-The same bench on the schematic core, before the core was drawn, gave sigmas of 53 to 102 µV and a worst sample of 468 µV at slow and vcm 0.3 V (`make mc` on the schematic). The extraction splits each multi-finger device into fingers, and each finger draws its own mismatch, while a schematic device with ng fingers may take one draw for all of them. That is the likely reason for the narrower spread, and it has not been checked further.
+An earlier version of this page put the narrower spread of the extracted core down to per-finger mismatch draws in the extraction. That explanation is withdrawn. The kit scales delvto and factuo with the area of the whole device, so one draw for a 20-finger device has the same sigma as twenty draws of one finger each, and the schematic figures it was compared with came from an earlier A1 and an earlier trip reading. The long DC mismatch run below puts the schematic and the extracted core side by side on the same deck.
 
 The trip bench extrapolates two ramp trips to zero slope of A1's output. A static search of the trip point, with SNS held through a whole refresh, agrees with that reading within 5 µV at tt and slow (Static trip check, "Results"; `make trip-check`).
 
