@@ -2,7 +2,10 @@ kiezo offset_dc: stored correction, residual and A1 offset at DC
 .param vcm=0.15 offset=0
 .option rshunt=1e12
 .include $ROOT/benches/include/core_rig.spice
-XRIG vdda vddd sns ref s1 s2 s3 selp inp holdp holdn outp outn core_rig
+* Hold the comparator in reset. Behind the open S3 its latch has no DC state
+* of its own, and at tt Newton then fell back on the transient operating
+* point, which stops before the servo settles.
+XRIG vdda vddd sns ref s1 s2 s3 selp inp holdp holdn outp outn core_rig comparator_reset={vddd}
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}

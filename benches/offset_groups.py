@@ -55,6 +55,9 @@ MISMATCH_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmo
 PLAIN_DEVICES = {"cparasitic"}
 
 DECK = "benches/offset_dc.sp"
+# ngspice's last resort for an operating point, which can stop before the
+# servo settles and still report success
+TRANSIENT_FALLBACK = "Transient op started"
 FIGURE = "vos1_mv"
 MOST_JOBS = 2
 
@@ -182,6 +185,14 @@ def switch_off(line):
     return " ".join(kept + ["mm_ok=0"])
 
 
+def check_fallback(logs):
+    """Fail on a log whose operating point came from the transient fallback."""
+    for log in logs:
+        with open(log, errors="replace") as handle:
+            if TRANSIENT_FALLBACK in handle.read():
+                raise GroupError(f"{log}: an operating point needed the transient fallback")
+
+
 def group_netlist(text, group, groups=GROUPS):
     """A copy of the netlist in which every kit device outside the group has mm_ok=0."""
     if group not in groups:
@@ -239,6 +250,7 @@ def main(argv):
             futures = {name: pool.submit(run_deck, os.path.join(folder, name), text, report)
                        for name, text in decks.items()}
             logs = {name: future.result() for name, future in futures.items()}
+        check_fallback(logs.values())
         values = {name: read_echoes(log, (FIGURE,))[FIGURE] for name, log in logs.items()}
     except (GroupError, ModelError, SearchError, OSError) as error:
         print(f"offset groups failed: {error}", file=sys.stderr)

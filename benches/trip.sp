@@ -19,7 +19,10 @@ VHALF half 0 {vddd/2}
 
 .control
 save v(trip) v(sense_source) v(zero) v(half) v(xdut.xana.outp) v(xdut.xana.outn) v(blank)
-tran 20n 144.5u uic
+
+* A 40 ns step ceiling keeps the run under 40 s of one core. Against 20 ns it
+* moved the zero-slope reading by 1.4 uV at most on the extracted core.
+tran 40n 144.5u uic
 let threshold = v(half)[0]
 let sense = v(sense_source) - v(zero)
 let output = v(xdut.xana.outp) - v(xdut.xana.outn)

@@ -49,8 +49,12 @@ kiezo. Every figure in this datasheet was simulated with them in place.
    * - Block
      - Function
    * - A1
-     - fully differential folded cascode, PMOS input pair, common-mode
-       feedback to VCMO (0.35 V)
+     - fully differential folded cascode, PMOS input pair, NMOS cascodes
+       regulated so that the folded nodes sit at half an NMOS diode voltage,
+       common-mode feedback to VCMO (0.35 V)
+   * - output clamp
+     - diode pair between OUTP and OUTN, switched off while S1 samples, which
+       limits A1's clipped swing so that comparison starts near balance
    * - A2
      - degenerated PMOS pair, drains on A1's folded nodes FP and FN, gates on
        the hold capacitors
@@ -399,10 +403,10 @@ Area and layout
 
    kiezo_core as drawn (Core layout), written by ``make layout-png``.
 
-kiezo_core holds A1, A2, the S1 T-switches, the two 2 pF hold capacitors and
-A1's compensation capacitors around a common-centroid input pair. It is
-81.2 µm by 117.8 µm (Core layout), and its bounding box is the core_area row
-of the table. In the CI run of commit 99db5db it passed the kit's DRC and LVS
-(signoff/kiezo_core.toml). The bias, the comparator, the S2 and S3 switches
+kiezo_core holds A1, A2, the S1 T-switches, the output clamp, the two 2 pF
+hold capacitors and A1's compensation capacitors around a common-centroid
+input pair. It is 81.2 µm by 132.75 µm (Core layout), and its bounding box is
+the core_area row of the table. In the CI run of commit CIRUN it passed the
+kit's DRC and LVS (signoff/kiezo_core.toml). The bias, the comparator, the S2 and S3 switches
 and the sequencer are not yet placed in a drawn top level, so the area of the
 whole IP is not known.

@@ -603,3 +603,20 @@ rose 37 mV above VCMO at fast. Halving A2's degeneration again
 noise from 50 µV to 61 µV at fast and left the autozero bench a step too
 small to time. The schematic figures in this entry come from signoff sim
 runs on trial copies of the schematic netlists.
+
+Trip deck over the 40 s ceiling after A1's resizing
+---------------------------------------------------
+
+The resized A1 and its clamp add about twenty transistors to the extracted
+core. The trip deck at tt, vcm 0.3 V, took the same 13,453 time points and
+36,395 iterations as on the first landing's core, but each iteration cost
+about 15% more: run side by side on the same machine, ngspice reported
+24.1 s of analysis time against 20.9 s for the first landing's deck, which
+had taken 36.5 s of one core alone. That put the trip deck near 42 s at tt
+and 45 s at fast. KLU in place of the default solver gave identical trip
+readings and saved 4%. The deck's time step had been capped at its 20 ns
+print step, so the ceiling now is 40 ns. Against 20 ns the zero-slope
+reading moved by −1.4 µV at tt, −0.1 µV at slow and +0.5 µV at fast on the
+extracted core (vcm 0.3 V, nominal), and the time points fell from 13,453 to
+9,929 at tt. These runs were copies of the trip deck that signoff sim wrote
+on commit 2f954ef, rerun by hand in ngspice with ``rusage``.

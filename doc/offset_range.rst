@@ -166,3 +166,70 @@ servo ends more than 20 mV from balance or the offset it finds exceeds
 
 The first run of the bench, at tt and vcm 0 on the same tree, gave −174.4 µV
 at +8 mV and +186.6 µV at −8 mV.
+
+The same check was repeated on the present circuit, with the same two
+commands at slow on commit 2f954ef, whose core is drawn with the 6 µm sinks
+and extracted. Every DC run converged this time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vcm
+     - Series source
+     - Trip deck
+     - DC deck
+     - Difference
+   * - 0
+     - +4 mV
+     - −3.2 µV
+     - −1.8 µV
+     - −1.3 µV
+   * - 0
+     - −4 mV
+     - +15.8 µV
+     - +1.8 µV
+     - +13.9 µV
+   * - 0
+     - +8 mV
+     - −11.8 µV
+     - −3.7 µV
+     - −8.1 µV
+   * - 0
+     - −8 mV
+     - +25.0 µV
+     - +3.8 µV
+     - +21.3 µV
+   * - 0.3 V
+     - +4 mV
+     - −3.6 µV
+     - −1.8 µV
+     - −1.7 µV
+   * - 0.3 V
+     - −4 mV
+     - +14.6 µV
+     - +1.8 µV
+     - +12.8 µV
+   * - 0.3 V
+     - +8 mV
+     - −12.2 µV
+     - −3.7 µV
+     - −8.5 µV
+   * - 0.3 V
+     - −8 mV
+     - +24.9 µV
+     - +3.7 µV
+     - +21.2 µV
+
+Six of the eight pairs agree within 20 µV. The two at −8 mV differ by
+21.3 µV and 21.2 µV, which misses the 20 µV by 1.3 µV, so this check is
+listed as open in signoff/pending. As on the first landing, the trip deck's
+error is the larger in every pair. The part of the difference that follows
+the sign of the source is about 1.8 µV per mV, against 1.4 µV per mV before,
+and the part that does not is +6 µV, the trip deck's own error with no
+series source at slow. The present A1 holds its range so well that the DC
+residual is only 0.47 µV per mV of Vos1, so these two effects, which the DC
+deck leaves out, now make up most of the trip deck's figure. The DC deck
+still serves the long mismatch run, which reads σ(Vos1), the stored
+correction and the residual's tail from it, but a DC residual near zero
+does not mean a trip error near zero.
+

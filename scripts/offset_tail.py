@@ -17,6 +17,9 @@ BENCH, LOG = "offset_dc", "run.log"
 GROUP_BENCH, GROUP_LOG = "offsetgroups", "command.log"
 FIGURES = ("stored_mv", "residual_uv", "residual_out_uv", "vos1_mv")
 RESIDUAL_LIMITS_UV = (100.0, 500.0)
+# ngspice's last resort for an operating point, which can stop before the
+# servo settles and still report success
+TRANSIENT_FALLBACK = "Transient op started"
 # the all-mismatched group run is offset_dc itself, so it must repeat its Vos1
 REPEAT_MV = 1e-3
 
@@ -34,9 +37,24 @@ def over(values, limit):
     return sum(1 for value in values if abs(value) > limit)
 
 
+def fallback_samples(folders, corner, vcm, samples):
+    """The samples whose operating points needed the transient fallback."""
+    hits = []
+    for sample in range(1, samples + 1):
+        path = os.path.join(folders[(corner, round(vcm, 9), sample)], LOG)
+        with open(path, errors="replace") as handle:
+            if TRANSIENT_FALLBACK in handle.read():
+                hits.append(sample)
+    return hits
+
+
 def run_summary(folders, corner, vcm, samples):
     """The figures of one corner and vcm of one view, every sample 1 to samples."""
     figures = {name: sample_figures(folders, corner, vcm, samples, LOG, name) for name in FIGURES}
+    fallback = fallback_samples(folders, corner, vcm, samples)
+    if fallback:
+        raise SummaryError(f"{corner} vcm {vcm:g}: samples {fallback} reached their operating point "
+                           "only through the transient fallback")
     _, vos1_sigma = mean_sigma(figures["vos1_mv"])
     vos1_mean = sum(figures["vos1_mv"]) / samples
     stored, stored_at = widest(figures["stored_mv"])

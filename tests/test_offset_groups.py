@@ -1,7 +1,9 @@
 # offset group bench tests
 
 import os
+import shutil
 import sys
+import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -137,6 +139,18 @@ class Claims(unittest.TestCase):
         text = NETLIST.replace("XM9 OUT INP VSS VSS sg13_lv_nmos", "XM9 OUT INP VSS VSS sg13_hv_weird")
         with self.assertRaisesRegex(GroupError, "sg13_hv_weird"):
             group_netlist(text, "pair", GROUPS)
+
+    def test_transient_fallback_fails(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        good, bad = os.path.join(folder, "good.log"), os.path.join(folder, "bad.log")
+        with open(good, "w") as handle:
+            handle.write("Note: Source stepping completed\nvos1_mv = 0.5\n")
+        with open(bad, "w") as handle:
+            handle.write("Note: Transient op started\nNote: Transient op finished successfully\nvos1_mv = 9\n")
+        offset_groups.check_fallback([good])
+        with self.assertRaisesRegex(GroupError, "bad.log: an operating point needed the transient fallback"):
+            offset_groups.check_fallback([good, bad])
 
     def test_range_runs_over_one_prefix(self):
         matches = offset_groups.parse_pattern("M9-M20")

@@ -158,6 +158,12 @@ class Summary(unittest.TestCase):
         write(path, dc_log(*SAMPLES[1]).replace("residual_out_uv", "residual_left_uv"))
         self.assert_fails("0 values of residual_out_uv")
 
+    def test_transient_fallback_fails(self):
+        lay_out(self.root)
+        path = os.path.join(self.root, "extracted", "spec", "offset_dc", "tt_vcm_0.0_sample_3", "run.log")
+        write(path, "Note: Transient op started\nNote: Transient op finished successfully\n" + dc_log(*SAMPLES[2]))
+        self.assert_fails("samples [3] reached their operating point only through the transient fallback")
+
     def test_missing_log_fails(self):
         lay_out(self.root)
         os.remove(os.path.join(self.root, "extracted", "spec", "offset_dc", "tt_vcm_0.0_sample_4", "run.log"))

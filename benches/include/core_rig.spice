@@ -1,6 +1,6 @@
 * core rig: bias, core, input select and comparator load, phases from the bench
 
-.subckt core_rig VDDA VDDD SNS REF S1 S2 S3 SELP INP HOLDP HOLDN OUTP OUTN
+.subckt core_rig VDDA VDDD SNS REF S1 S2 S3 SELP INP HOLDP HOLDN OUTP OUTN params: comparator_reset=0
 XBIAS VDDA 0 VBP VBPC VBN VBNC VCMO kiezo_bias
 XCORE VDDA 0 INP INN OUTP OUTN HOLDP HOLDN S1T S1B VBP VBPC VBN VBNC VCMO kiezo_core
 
@@ -22,6 +22,7 @@ XS3P OUTP CIP S3T S3B VDDA 0 kiezo_tgate
 XS3N OUTN CIN S3T S3B VDDA 0 kiezo_tgate
 XCCP CIP VDDA cap_cmim w=8.1u l=8.1u m=1
 XCCN CIN VDDA cap_cmim w=8.1u l=8.1u m=1
-XCMP VDDA 0 CIP CIN 0 COMP VBP VBN kiezo_comparator
+XCMP VDDA 0 CIP CIN CRST COMP VBP VBN kiezo_comparator
+VCRST CRST 0 {comparator_reset}
 XAND TRIP COMP VDDD VDDD 0 sg13g2_and2_1
 .ends core_rig
