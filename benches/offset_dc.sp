@@ -14,7 +14,11 @@ VREF middle reference_source 0
 RREF reference_source ref 10k
 * servo on SNS against A1's differential output, off while the offset is
 * stored so that SNS stays near REF
-ESNS sense_source middle outn outp 0
+ESNS sense_servo middle outn outp 0
+* Limit the servo to 100 mV about REF. Far beyond that the input switches
+* leave their models' range, and Newton found a false balance with SNS near
+* 42 V.
+BLIM sense_source middle V = max(-0.1, min(0.1, v(sense_servo) - v(middle)))
 RSNS sense_source sns 10k
 VOS inp selp {offset}
 

@@ -148,8 +148,9 @@ the extracted core.
      - minor
      - Each booster is a PMOS pair that holds its folded node at VFREF, half
        the voltage of an NMOS diode, which tracks the sinks' threshold. FP
-       sits at 0.176, 0.176 and 0.209 V at slow, tt and fast, and the output
-       common mode within 22 mV of VCMO.
+       sits near 0.18 V at tt and slow and 0.21 V at fast in the schematic's
+       operating point, and the output common mode stays within 30 mV of
+       VCMO.
      - cmfb bench (ocm_offset_mv, every corner and load state), preamp and
        azloop rows at fast.
    * - R17. The bias unit current spreads 4.3 times over the corners (0.60,

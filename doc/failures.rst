@@ -620,3 +620,31 @@ reading moved by −1.4 µV at tt, −0.1 µV at slow and +0.5 µV at fast on th
 extracted core (vcm 0.3 V, nominal), and the time points fell from 13,453 to
 9,929 at tt. These runs were copies of the trip deck that signoff sim wrote
 on commit 2f954ef, rerun by hand in ngspice with ``rusage``.
+
+DC offset deck settled on false operating points at tt
+------------------------------------------------------
+
+The first long mismatch run of the offset_dc deck on the present circuit
+gave no figure for 8 of 1,000 schematic samples at tt, and 32 schematic
+samples at tt reached an operating point only through ngspice's transient
+fallback. Several of those printed residuals of hundreds of microvolts to
+tens of millivolts (−20,893 µV for sample 176 at vcm 0, where Vos1 is
+−1.7 mV) without an error line. The transient fallback runs 10 µs and stops,
+whether or not the servo has settled. No run at slow or fast needed it. The
+trouble node was the bias's VBP, but forcing VBP did not help, and neither
+did other gmin or source-stepping settings. Taking the comparator out of the
+deck did. Behind the open S3 its latch has floating inputs and no DC state
+of its own. The deck now holds the comparator in reset through a parameter
+of the core rig, and all 36 troubled samples converged without the fallback,
+with Vos1 unchanged where it had been sound. The summary of ``make mc-tail``
+and the offsetgroups bench now refuse any run whose log shows the transient
+fallback. These runs were copies of the decks that signoff sim wrote on
+commit 2f954ef, rerun by hand in ngspice.
+
+The same run on the extracted core then stopped on 2 of 500 samples at fast,
+vcm 0, where the last operating point, with both hold nodes at their mean,
+converged through gmin stepping with SNS near 42 V and printed a Vos1 of
+42,287 mV. The deck's own range check caught both. Far outside its range
+the input switch's model gives A1 a false balance. The servo is now limited
+to 100 mV about REF, and the two samples gave 1.757 mV and −0.116 mV, while a
+sound sample moved by less than 0.1 nV.

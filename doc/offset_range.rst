@@ -28,7 +28,7 @@ Three choices keep A1 linear while it carries the stored correction.
 
 The smaller shares leave the CMFB too little authority to hold a clipped
 output down, so a clamp between OUTP and OUTN, switched off while S1 samples,
-limits the clipped swing to about 0.35 V and keeps prop_delay short (Design
+limits the clipped swing to about 0.3 V and keeps prop_delay short (Design
 failures, "Too little CMFB authority slowed the comparison").
 
 The offsetrange bench

@@ -16,7 +16,7 @@ XS1NM MIDN VCMO S1B S1 VDDA VSSA kiezo_tgate
 
 * output clamp, on while S1 is open
 * Each path is a 0.5u by 10u diode and a switch to the other output. The
-* clamp holds the clipped swing near 0.35 V, so comparison starts close to
+* clamp holds the clipped swing near 0.3 V, so comparison starts close to
 * balance. It is off while S1 samples, where its leak at the stored swing
 * would cost A1 gain at fast, and at balance it carries no current.
 XMCP OUTP OUTP CLP VSSA sg13_lv_nmos w=0.5u l=10u ng=1 m=1

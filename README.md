@@ -97,4 +97,4 @@ You need the `signoff` command, the project's sign-off tool. Only a last line of
     make layout-png # picture of the layout for the documents
     make flow      # sequencer through the OpenROAD flow, timed at the slow and fast corners (Sequencer flow)
     make datasheet # nominal sweeps, then the datasheet's curves and table from a signoff run's values (DATASHEET_VALUES, DATASHEET_RUN)
-    make test      # unit tests, build, layout, then signoff run on the core and the whole circuit, sequencer testbench included
+    make test      # build, layout, unit tests, then signoff run on the core and the whole circuit, sequencer testbench included
