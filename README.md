@@ -58,6 +58,25 @@ An earlier version of this page put the narrower spread of the extracted core do
 
 The trip bench extrapolates two ramp trips to zero slope of A1's output. A static search of the trip point, with SNS held through a whole refresh, agrees with that reading within 5 µV at tt and slow (Static trip check, "Results"; `make trip-check`).
 
+## Offset range
+
+A1's offset Vos1 is stored on the hold capacitors as a correction of about eight times its size, which A1 must carry as an output swing while it samples. The offset_range row, a row of the project's own, runs the trip deck with +8 mV and with −8 mV in series with A1's positive input at tt, slow and fast and both common-mode ends, and holds the larger error to the specification's 0.5 mV (Offset range). The design aims at ±100 µV there. Its figures from the CI run are in the table above.
+
+`make mc-tail` runs the DC store, hold and servo deck (offset_dc) over 500 fixed-seed mismatch samples at each corner and common-mode end, on the extracted core and on the schematic side by side, and then each device group's share of Vos1 over 100 samples at slow, vcm 0.3 V. The figures below come from one run of `make mc-tail` on commit 74f60c9 (31 min 31 s of wall time on eight cores). The residual is the input that the servo needs to null A1's output after the hold, which leaves out the switches' injection and the droop that the trip deck includes (Offset range, "Check against the DC deck").
+
+| corner | vcm | σ(Vos1), extracted | σ(Vos1), schematic | widest stored correction, extracted / schematic | worst residual, extracted / schematic |
+|---|---|---|---|---|---|
+| tt | 0 | 1.112 mV | 1.123 mV | +32.08 / +30.37 mV | −5.7 / −8.8 µV |
+| tt | 0.3 V | 1.104 mV | 1.115 mV | +31.48 / +29.97 mV | −6.7 / −10.0 µV |
+| slow | 0 | 1.215 mV | 1.229 mV | +32.42 / +31.08 mV | −2.0 / −2.1 µV |
+| slow | 0.3 V | 1.213 mV | 1.227 mV | +31.68 / +30.55 mV | −1.9 / −2.2 µV |
+| fast | 0 | 1.029 mV | 1.028 mV | +33.36 / +28.23 mV | +40.1 / −72.0 µV |
+| fast | 0.3 V | 1.009 mV | 1.010 mV | +32.63 / +27.91 mV | +45.1 / −79.8 µV |
+
+No sample's residual exceeded 100 µV. The two views give the same σ(Vos1) within 1.2%, so the extraction does not narrow the spread. The largest |Vos1| of any run is 4.18 mV (slow, extracted core), about half the ±8 mV that offset_range holds, and 8 mV is 6.6 σ at slow. At fast the residual no longer scales with Vos1 alone: the schematic's sample 20, with a Vos1 of 2.6 mV, needs −80 µV, because its mismatch lowers A1's gain while it samples.
+
+With one device group mismatched at a time (schematic, slow, vcm 0.3 V, 100 samples), the CMFB shares set 45% of the variance of Vos1 (σ 0.79 mV), the folding sinks 31% (0.65 mV), the PMOS loads 9% (0.36 mV), the input pair 8% (0.32 mV), the boosters 3% and A2 4%. The group variances add up to 1.15 times the variance with every device mismatched (σ 1.174 against 1.097 mV), so the groups' effects partly cancel.
+
 ## Model
 
 The real-number model (Real-number model) takes A1's gain, pole and output limits, gm2/gm1, Vos1, the injection step, the droop rate, the comparator's thresholds and delay, and two noise terms from block runs on the extracted core at each corner, and runs with the sequencer's own RTL in Icarus. With 5 mV in series with A1's positive input, the extracted transistors tripped at −46.6, −52.7 and −78.1 µV from 25 mV at tt, slow and fast, and the model at −42.2, −42.6 and −96.0 µV. Over 1,000 refreshes with the estimated noise (36.8, 35.8 and 44.4 µV stored at each sample, 17.1, 14.5 and 28.2 µV during comparison, both input-referred), the trip error had a mean of −39.0, −40.0 and −90.2 µV and a spread of 39.2, 37.8 and 51.7 µV. The 5 mV series offset stays in these runs, so each mean carries the loop's residual of that offset, 25 µV at tt and 84 µV at fast, where A1 has its least gain. That residual is why the stretch figure is missed at fast. No crossing gave a second TRIP edge at the model's 200 µV/µs ramp. On 200 slow crossings at 10 µV/µs, where A1's noise can toggle the comparator, the model counted 0.02, 0 and 0.52 extra edges per crossing at tt, slow and fast, and at most 4 in one crossing at fast (CI run of commit 33a2a92), so a system that acts on TRIP should take its first rising edge. ngspice has no periodic noise analysis, so the noise is an estimate from .noise (Real-number model, "Parameters").
