@@ -20,12 +20,11 @@ VHALF half 0 {vddd/2}
 .control
 save v(trip) v(sense_source) v(zero) v(half) v(xdut.xana.outp) v(xdut.xana.outn) v(blank)
 
-* A 40 ns step ceiling keeps the run near 40 s of one core. Against 20 ns it
-* moved the zero-slope reading by 1.4 uV at most on the extracted core. With
-* it, one mismatch sample at slow stopped with "timestep too small" on SNS
-* until every node got a 1 Tohm shunt.
+* Shunt every node by 1 Tohm. With a 40 ns step ceiling two mismatch
+* samples at slow stopped with "timestep too small" on SNS, and the shunt
+* costs nothing measurable.
 .option rshunt=1e12
-tran 40n 144.5u uic
+tran 20n 144.5u uic
 let threshold = v(half)[0]
 let sense = v(sense_source) - v(zero)
 let output = v(xdut.xana.outp) - v(xdut.xana.outn)
