@@ -19,11 +19,6 @@ VHALF half 0 {vddd/2}
 
 .control
 save v(trip) v(sense_source) v(zero) v(half) v(xdut.xana.outp) v(xdut.xana.outn) v(blank)
-
-* Shunt every node by 1 Tohm. With a 40 ns step ceiling two mismatch
-* samples at slow stopped with "timestep too small" on SNS, and the shunt
-* costs nothing measurable.
-.option rshunt=1e12
 tran 20n 144.5u uic
 let threshold = v(half)[0]
 let sense = v(sense_source) - v(zero)
