@@ -15,7 +15,7 @@ auxiliary amplifier A2, whose gates sit on two 2 pF hold capacitors, injects
 current into A1's folded nodes until A1's output is nulled. When the loop opens
 the capacitors keep the correction, and A1 compares SNS with REF again. The
 hold capacitors sit in the auxiliary loop and not in the signal path, so any
-error on them reaches the input divided by gm1/gm2 (22.7 to 27.5 over the
+error on them reaches the input divided by gm1/gm2 (7.7 to 9.3 over the
 corners in the droop runs of ``make datasheet`` on the extracted core). An internal
 comparator with ±10 mV hysteresis follows A1, and its decision is held on
 small capacitors while A1 samples, so TRIP keeps its state through the refresh.
@@ -255,7 +255,10 @@ The curves are drawn by ``make datasheet`` (scripts/datasheet_plots.py) from
 the runs' own output. The footnote of each figure names its source. Figures
 1 and 5 come from the same signoff run as the table above. Figures 2, 3 and 4
 come from nominal sweeps without mismatch that ``make datasheet`` runs with
-``signoff sim`` into build/datasheet, on the extracted core.
+``signoff sim`` into build/datasheet, on the extracted core. For this edition
+the sweeps were run by hand with the same commands on commit 8985c01, whose
+circuit is that of the table, and the figures were drawn from them and from
+the CI run of commit d4d2253.
 
 Trip error over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -281,11 +284,13 @@ Trip point against common mode and temperature
    ``--at temp``, extracted core.
 
 The trip bench reads two slow ramps in two refreshes and extrapolates to zero
-slope of A1's output (Static trip check). In the sweeps of ``make datasheet``
-on the circuit of commit 97d9e63 (extracted core, no mismatch) the trip point
-lies between 25.000 mV and 25.015 mV at every corner and common-mode point. At
-tt it moves by less than 1 µV from 0 °C to 80 °C and sits about 7 µV higher at
-105 °C, the level of the fast corner, which is also at 105 °C.
+slope of A1's output (Static trip check). The sweeps of ``make datasheet`` ran
+on commit 8985c01 (extracted core, no mismatch), whose trip deck stepped at
+40 ns rather than 20 ns, which moved the reading by 1.4 µV at most (Design
+failures, "Trip deck over the 40 s ceiling after A1's resizing"). There the
+trip point lies between 25.001 mV and 25.019 mV at every corner and
+common-mode point. At tt it lies between 25.001 mV and 25.005 mV from 0 °C to
+80 °C and at 25.009 mV at 105 °C.
 
 Propagation delay against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -297,10 +302,10 @@ Propagation delay against overdrive
    (delay bench, ``--at overdrive``, extracted core). The 1 µs limit applies
    at 5 mV.
 
-In the same sweeps the delay at 5 mV is 0.347 µs at tt, 0.429 µs at slow and
-0.386 µs at fast. At 1 mV it exceeds 1 µs at every corner (1.20 µs, 1.45 µs
-and 1.40 µs), while at 2 mV it stays below 0.85 µs. Allow for this when you
-choose the sense resistor.
+In the same sweeps the delay at 5 mV is 0.298 µs at tt, 0.449 µs at slow and
+0.192 µs at fast. At 1 mV it is 1.02 µs at tt and 1.72 µs at slow, over the
+1 µs that the specification sets at 5 mV, and 0.57 µs at fast. At 2 mV it
+stays below 0.97 µs. Allow for this when you choose the sense resistor.
 
 Held offset during the hold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -314,11 +319,9 @@ Held offset during the hold
 
 The droop bench holds A1 saturated, as it is while SNS sits far from REF,
 because that puts the largest voltage across the open S1 switches. In the
-droop runs of ``make datasheet`` (extracted core) the stored offset steps by
-−12.7 µV at tt, −15.0 µV at slow and −9.1 µV at fast within the first 3 µs
-of the hold, at the moments when the bench switches S2 and S3. Over the rest
-of the hold it drifts by less than 1 µV at tt and slow and by −6.9 µV at fast.
-The droop row counts both parts.
+droop runs of ``make datasheet`` (extracted core) the stored offset changes
+by 9.1 µV at tt, 7.2 µV at slow and 23.6 µV at fast over the hold, counting
+the steps when the bench switches S2 and S3 in its first microseconds.
 
 Model trip error over many refreshes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -334,17 +337,16 @@ Each refresh stores a new offset, so the histogram shows the spread that
 noise adds from one refresh to the next on top of the offset of one die. The
 model keeps 5 mV in series with A1's positive input in these runs, the same
 offset that its comparison with the transistors uses, so the centre of each
-histogram carries the offset loop's residual of those 5 mV: about 25 µV at tt
-and slow and 84 µV at fast, where A1 has its least gain. In the CI run of
-commit 99db5db the mean was −39.0 µV at tt, −40.0 µV at slow and −90.2 µV at
-fast, the spread 39.2 µV, 37.8 µV and 51.7 µV, and the largest error
-158.0 µV, 158.5 µV and 262.0 µV. The stretch goal of ±250 µV is met at tt and
-slow and missed at fast by 12 µV.
+histogram carries the offset loop's residual of those 5 mV. In the CI run of
+commit d4d2253 the mean was −16.8 µV at tt, −13.2 µV at slow and −52.9 µV at
+fast, the spread 43.9 µV, 42.8 µV and 52.7 µV, and the largest error
+154.1 µV, 148.3 µV and 223.0 µV, within the stretch goal of ±250 µV at every
+corner.
 
 The same runs compare the model with the extracted transistors on the trip
 deck, with the same 5 mV series offset and no noise. The transistors tripped
-at −46.6 µV, −52.7 µV and −78.1 µV from 25 mV at tt, slow and fast, and the
-model at −42.2 µV, −42.6 µV and −96.0 µV, within the 50 µV that the
+at −9.4 µV, −5.0 µV and −19.9 µV from 25 mV at tt, slow and fast, and the
+model at −18.6 µV, −14.7 µV and −58.5 µV, within the 50 µV that the
 model_agreement row allows.
 
 Noise
@@ -359,21 +361,21 @@ phase times gm2/gm1, and the noise during comparison is A1's output noise in
 the comparison phase divided by A1's gain. Both are input-referred and include
 the two 10 kΩ source resistors.
 
-.. list-table:: Noise estimates, CI run of commit 99db5db (model bench, extracted core)
+.. list-table:: Noise estimates, CI run of commit d4d2253 (model bench, extracted core)
    :header-rows: 1
 
    * - Corner
      - Stored at each sample (rms)
      - During comparison (rms)
    * - tt
-     - 36.8 µV
-     - 17.1 µV
+     - 43.8 µV
+     - 7.5 µV
    * - slow
-     - 35.8 µV
-     - 14.5 µV
+     - 43.0 µV
+     - 4.4 µV
    * - fast
-     - 44.4 µV
-     - 28.2 µV
+     - 49.3 µV
+     - 18.9 µV
 
 The model draws the stored noise once as S1 opens and passes the comparison
 noise through A1's own pole, from a fixed seed. Figure 5 and the model rows of
@@ -382,18 +384,18 @@ the table are the only figures that include noise.
 Multiple TRIP edges
 ~~~~~~~~~~~~~~~~~~~
 
-During comparison A1's noise referred to its input (14 µV to 28 µV rms) is
-several times the comparator's hysteresis referred to the same point (about
-±2 µV at tt, ±10 mV divided by A1's gain), so while SNS crosses REF slowly
-TRIP can toggle more than once. The first rising TRIP edge of a crossing is
-the one that counts, and the trip figures of this datasheet are those of the
-first edge. If your system acts on TRIP, latch the first rising edge, or
-filter it. The model bench counts the rising edges of each crossing. At its
-ramp of 200 µV/µs none of the 3,000 crossings gave a second edge. On 200 slow
-crossings at 10 µV/µs at each corner it counted 0.02 extra edges per
-crossing at tt (at most 1), none at slow and 0.52 at fast (at most 4), where
-A1's pole is fastest and its noise largest (CI run of commit 33a2a92, model
-with noise).
+During comparison A1's noise referred to its input (4 µV to 19 µV rms) can
+exceed the comparator's hysteresis referred to the same point (±10 mV
+divided by A1's gain, about ±1 µV at tt and ±8 µV at fast), so while SNS
+crosses REF slowly TRIP can toggle more than once. The first rising TRIP edge
+of a crossing is the one that counts, and the trip figures of this datasheet
+are those of the first edge. If your system acts on TRIP, latch the first
+rising edge, or filter it. The model bench counts the rising edges of each
+crossing. At its ramp of 200 µV/µs none of the 3,000 crossings gave a second
+edge. On 200 slow crossings at 10 µV/µs at each corner it counted no extra
+edge at tt and slow and 0.21 extra edges per crossing at fast (at most 4),
+where A1's pole is fastest and its noise largest (CI run of commit d4d2253,
+model with noise).
 
 Area and layout
 ---------------
@@ -406,7 +408,7 @@ Area and layout
 kiezo_core holds A1, A2, the S1 T-switches, the output clamp, the two 2 pF
 hold capacitors and A1's compensation capacitors around a common-centroid
 input pair. It is 81.2 µm by 132.75 µm (Core layout), and its bounding box is
-the core_area row of the table. In the CI run of commit CIRUN it passed the
+the core_area row of the table. In the CI run of commit d4d2253 it passed the
 kit's DRC and LVS (signoff/kiezo_core.toml). The bias, the comparator, the S2 and S3 switches
 and the sequencer are not yet placed in a drawn top level, so the area of the
 whole IP is not known.

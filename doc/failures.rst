@@ -611,15 +611,29 @@ The resized A1 and its clamp add about twenty transistors to the extracted
 core. The trip deck at tt, vcm 0.3 V, took the same 13,453 time points and
 36,395 iterations as on the first landing's core, but each iteration cost
 about 15% more: run side by side on the same machine, ngspice reported
-24.1 s of analysis time against 20.9 s for the first landing's deck, which
-had taken 36.5 s of one core alone. That put the trip deck near 42 s at tt
-and 45 s at fast. KLU in place of the default solver gave identical trip
-readings and saved 4%. The deck's time step had been capped at its 20 ns
-print step, so the ceiling now is 40 ns. Against 20 ns the zero-slope
-reading moved by −1.4 µV at tt, −0.1 µV at slow and +0.5 µV at fast on the
-extracted core (vcm 0.3 V, nominal), and the time points fell from 13,453 to
-9,929 at tt. These runs were copies of the trip deck that signoff sim wrote
-on commit 2f954ef, rerun by hand in ngspice with ``rusage``.
+24.1 s of analysis time against 20.9 s for the first landing's deck. About
+half of a run's CPU time is spent outside ngspice's own analysis, in the
+sequencer's co-simulation. Copies of the CI decks of commit 74f60c9
+(sample 1, vcm 0.3 V), each run alone, took 45.5 s of one core at tt,
+53.8 s at slow and 65.7 s at fast with the deck's 20 ns step.
+
+Three changes were tried, and none is kept:
+
+* KLU in place of the default solver gave identical trip readings and saved
+  4%.
+* A 40 ns step ceiling cut the time points to 9,929 and the runs to 39.9 s,
+  39.0 s and 39.2 s, and moved the zero-slope reading by 1.4 µV at most. In
+  the CI run of commit 74f60c9 one of the 180 trip_error runs (slow, vcm 0,
+  sample 20) stopped with "timestep too small" on SNS at 136.3 µs, and it
+  runs through at 20 ns and 30 ns.
+* The same with a 1 Tohm shunt on every node carried that sample through, but
+  in the CI run of commit 8985c01 another (slow, vcm 0.3 V, sample 21)
+  stopped the same way at 73.6 µs. The shunt's line stood inside the deck's
+  control block there, so it is not known whether ngspice applied it.
+* A 30 ns ceiling took 44.8 s, 49.9 s and 55.0 s, still over the ceiling.
+
+The deck is back at its 20 ns step, and the run time stays open in
+signoff/pending.
 
 DC offset deck settled on false operating points at tt
 ------------------------------------------------------

@@ -68,7 +68,7 @@ A second run of 200 refreshes counts TRIP edges on slow crossings, where A1's no
 Results
 -------
 
-The model bench of the CI run of commit 99db5db (``signoff run signoff/kiezo.toml``, bench ``model``, parameters from the extracted core) gave:
+The model bench of the CI run of commit d4d2253 (``signoff run signoff/kiezo.toml``, bench ``model``, parameters from the extracted core) gave:
 
 .. list-table::
    :header-rows: 1
@@ -78,59 +78,59 @@ The model bench of the CI run of commit 99db5db (``signoff run signoff/kiezo.tom
      - slow
      - fast
    * - A1 (dB), its pole (Hz)
-     - 74.1, 7,992
-     - 73.7, 5,931
-     - 64.4, 30,410
+     - 79.4, 3,905
+     - 83.0, 1,869
+     - 62.0, 40,850
    * - gm2/gm1
-     - 0.0391
-     - 0.0438
-     - 0.0353
+     - 0.1180
+     - 0.1305
+     - 0.1057
    * - injection at the input (µV)
-     - −18.2
-     - −21.0
-     - −11.0
+     - −15.1
+     - −12.4
+     - −19.0
    * - droop over 64 µs at the input (µV)
-     - −1.0
-     - −0.3
-     - −7.1
+     - −0.7
+     - −0.7
+     - −10.8
    * - comparator thresholds (mV), delay (ns)
      - +11.13/−11.16, 104
      - +10.90/−10.91, 102
      - +7.35/−7.28, 110
    * - stored noise, comparison noise (µV rms)
-     - 36.8, 17.1
-     - 35.8, 14.5
-     - 44.4, 28.2
+     - 43.8, 7.5
+     - 43.0, 4.4
+     - 49.3, 18.9
    * - transistor trip error, 5 mV at INP (µV)
-     - −46.6
-     - −52.7
-     - −78.1
+     - −9.4
+     - −5.0
+     - −19.9
    * - model trip error, 5 mV at INP (µV)
-     - −42.2
-     - −42.6
-     - −96.0
+     - −18.6
+     - −14.7
+     - −58.5
    * - model.trip_match_uv (at most 50)
-     - 4.5
-     - 10.2
-     - 18.0
+     - 9.2
+     - 9.7
+     - 38.6
    * - mean and spread over 1,000 refreshes (µV)
-     - −39.0, 39.2
-     - −40.0, 37.8
-     - −90.2, 51.7
+     - −16.8, 43.9
+     - −13.2, 42.8
+     - −52.9, 52.7
    * - model.refresh_trip_uv (stretch: at most 250)
-     - 158.0
-     - 158.5
-     - 262.0
+     - 154.1
+     - 148.3
+     - 223.0
    * - extra TRIP edges per crossing
      - 0
      - 0
      - 0
-   * - extra TRIP edges per slow crossing, most in one (CI run of commit 33a2a92)
-     - 0.02, 1
+   * - extra TRIP edges per slow crossing, most in one
      - 0, 0
-     - 0.52, 4
+     - 0, 0
+     - 0.21, 4
 
-The 5 mV series offset stays in the many-refresh runs, so each mean carries the loop's residual of that offset, 5 mV/(1 + A1·gm2/gm1), which is 84 µV at fast. With the noise spread on top, the largest error at fast is 262 µV, 12 µV over the stretch goal. The project's own row model_refresh_bound holds the same figure to the specification's 0.5 mV, and a planted fault in the bias (the VCMO diode ten times too wide, which takes A1's gain to 25 dB at tt) moves it to 2.49 mV at tt, 3.14 mV at slow and 0.68 mV at fast in the same CI run.
+The 5 mV series offset stays in the many-refresh runs, so each mean carries the loop's residual of that offset, 5 mV/(1 + A1·gm2/gm1). With the noise spread on top, the largest error at fast is 223.0 µV, within the stretch goal. The project's own row model_refresh_bound holds the same figure to the specification's 0.5 mV, and a planted fault in the bias (the VCMO diode ten times too wide) moves it to 402 µV at tt, 175 µV at slow and 2.22 mV at fast in the same CI run, so the fault is caught at fast.
 
 Limits of the model
 -------------------

@@ -21,6 +21,7 @@ VIEWS = {
     "droop": "extracted core",
     "preamp": "extracted core",
     "startup": "extracted core",
+    "offsetrange": "extracted core",
     "model": "model (parameters from the extracted core)",
     "supply": "extracted core, sequencer as kit cells",
     "azloop": "schematic",

@@ -11,48 +11,51 @@ bias: beta multiplier with start-up; sequencer: CLK, RST_N, REFRESH[1:0] -> S1, 
 
 ## Results
 
-The figures below come from `bash .ci/run` on a clean clone of commit 99db5db, whose `signoff run signoff/kiezo.toml` ran every row at the corners named (17 min 25 s of wall time on eight cores). kiezo_core is drawn (Core layout) and every bench that holds it simulates its extraction, with capacitance only: main, trip, delay, dvdt, autozero, droop, preamp, startup and the model's block runs. The bias, comparator, output switches and sequencer cells stay schematics there, which is why signoff labels these rows "on the schematic". The azloop and cmfb benches build A1 and A2 from their schematics, so that they can open a loop, and their figures are schematic figures. The model rows come from the real-number model with its parameters taken from block runs on the extracted core at the same corner. A range is the spread over the runs of that row, and the worst value is the one against the limit. The datasheet (doc/datasheet.rst) has the same rows with min, typical and max. `bash .ci/run` on a clean clone of commit 33a2a92, which adds the model's slow crossings, gave the same value for every row (21 min 43 s of wall time on eight cores), and so did the last such run, on commit cec9838 (18 min 53 s).
+The figures below come from `bash .ci/run` with an empty HOME on a clean clone of commit d4d2253, whose `signoff run signoff/kiezo.toml` ran every row at the corners named (20 min 59 s of wall time on eight cores, within the 30 minutes that CI may take). kiezo_core is drawn (Core layout) and every bench that holds it simulates its extraction, with capacitance only: main, trip, delay, dvdt, autozero, droop, preamp, startup, offsetrange and the model's block runs. The bias, comparator, output switches and sequencer cells stay schematics there, which is why signoff labels these rows "on the schematic". The azloop and cmfb benches build A1 and A2 from their schematics, so that they can open a loop, and their figures are schematic figures. The model rows come from the real-number model with its parameters taken from block runs on the extracted core at the same corner. A range is the spread over the runs of that row, and the worst value is the one against the limit. The datasheet (doc/datasheet.rst) has the same rows with min, typical and max.
 
 | row | figure | limit | view |
 |---|---|---|---|
-| main_tt | 25.135 mV | 24.5 to 25.5 mV | extracted core |
-| main_corners | 25.134 to 25.136 mV at tt, 25.16 mV at slow, 25.086 to 25.088 mV at fast (vcm 0 and 0.3 V) | 24.5 to 25.5 mV | extracted core |
-| trip_error | −105 to +151 µV over 180 runs (table below) | ±500 µV | extracted core |
-| autozero_time | 2.69 to 2.70 µs at tt, 3.95 µs at slow, 1.19 to 1.20 µs at fast | at most 5 µs | extracted core |
-| prop_delay | 0.347 µs at tt, 0.429 µs at slow, 0.386 µs at fast | at most 1 µs | extracted core |
-| droop | 16.0 µV at fast | at most 150 µV | extracted core |
+| main_tt | 25.145 mV | 24.5 to 25.5 mV | extracted core |
+| main_corners | 25.144 to 25.145 mV at tt, 25.216 to 25.217 mV at slow, 25.057 to 25.058 mV at fast (vcm 0 and 0.3 V) | 24.5 to 25.5 mV | extracted core |
+| trip_error | −14.6 to +47.5 µV over 180 runs (table below) | ±500 µV | extracted core |
+| autozero_time | 0.74 to 0.76 µs at tt, 1.08 to 1.09 µs at slow, 0.30 to 0.31 µs at fast | at most 5 µs | extracted core |
+| prop_delay | 0.298 µs at tt, 0.449 µs at slow, 0.192 µs at fast | at most 1 µs | extracted core |
+| droop | 23.6 µV at fast | at most 150 µV | extracted core |
 | false_trip | 0 at tt, slow and fast | 0 | extracted core |
 | supply_current | no figure (**open**, signoff/pending) | at most 60 µA | the supply deck stops with "timestep too small" (Design failures, "Supply deck with the routed sequencer"); an earlier one-off deck with the sequencer as RTL gave 29.0 µA without the logic's own current, and it was not kept |
-| a1_gain | 73.96 dB at tt, 73.4 to 73.7 dB at slow, 64.0 to 64.5 dB at fast | at least 40 dB | extracted core |
-| autozero_loop_stability | 89.9° to 90.0° at every corner | at least 60° | schematic |
-| cmfb_stability | 59.0° at tt and 59.1° at slow in blanking, 65.4° at fast; at least 70.0° in comparison and 93.4° in sampling; the output common mode sits 92 mV above VCMO at fast (Design failures, "CMFB phase margin in blanking") | at least 45° | schematic |
-| bias_startup | 1.17 and 5.71 µs at tt, 1.51 and 6.36 µs at slow, 0.87 and 4.80 µs at fast (1 µs and 100 µs ramps) | at most 10 µs | extracted core |
-| model_agreement | 4.5 µV at tt, 10.2 µV at slow, 18.0 µV at fast | at most 50 µV | model against extracted core |
-| model_refresh_trip (stretch) | 158.0 µV at tt, 158.5 µV at slow, 262.0 µV at fast (**missed** at fast, gates nothing) | at most 250 µV | model |
+| a1_gain | 79.2 to 79.5 dB at tt, 82.9 to 83.0 dB at slow, 61.6 to 62.1 dB at fast | at least 40 dB | extracted core |
+| autozero_loop_stability | 88.2° to 88.8° at every corner | at least 60° | schematic |
+| cmfb_stability | 66.2° to 70.6° in blanking, at least 77.7° in comparison and 92.4° in sampling; the output common mode sits 5.9 to 14.5 mV above VCMO | at least 45° | schematic |
+| bias_startup | 1.45 and 5.69 µs at tt, 2.51 and 6.34 µs at slow, 0.79 and 4.80 µs at fast (1 µs and 100 µs ramps) | at most 10 µs | extracted core |
+| model_agreement | 9.2 µV at tt, 9.7 µV at slow, 38.6 µV at fast | at most 50 µV | model against extracted core |
+| model_refresh_trip (stretch) | 154.1 µV at tt, 148.3 µV at slow, 223.0 µV at fast | at most 250 µV | model |
 | sequencer_bench | 0 failures | 0 | RTL with the model |
 | sequencer_reset | 0 unknown outputs | 0 | RTL with the model |
 | sequencer_route | 0 violations | 0 | routed netlist |
 | sequencer_setup_slow, _fast | 398.83 ns, 399.36 ns | at least 0 | routed netlist, 5% derate |
 | sequencer_hold_slow, _fast | 0.314 ns, 0.103 ns | at least 0 | routed netlist, 5% derate |
-| core_area (reported) | 9,569 µm² (81.2 by 117.8 µm) | none | drawn layout |
-| offset_loop_gain (own row) | 46.0 to 46.1 dB at tt, 46.5 to 46.8 dB at slow, 35.1 to 35.5 dB at fast | at least 32 dB | schematic |
-| model_refresh_bound (own row) | 158.0, 158.5 and 262.0 µV at tt, slow and fast | at most 500 µV | model |
-| core_a1_gain (signoff/kiezo_core.toml) | 74.0 dB at tt, 78.6 dB at slow, 62.6 to 63.0 dB at fast | at least 40 dB | extracted core |
+| core_area (reported) | 10,779 µm² (81.2 by 132.75 µm) | none | drawn layout |
+| offset_loop_gain (own row) | 62.8 to 63.1 dB at tt, 66.8 to 66.9 dB at slow, 47.6 to 48.3 dB at fast | at least 32 dB | schematic |
+| model_refresh_bound (own row) | 154.1, 148.3 and 223.0 µV at tt, slow and fast | at most 500 µV | model |
+| offset_range (own row) | 24.1 to 24.4 µV at tt, 24.9 to 25.0 µV at slow, 65.8 to 71.4 µV at fast | at most 500 µV | extracted core |
+| core_a1_gain (signoff/kiezo_core.toml) | 79.2 to 79.5 dB at tt, 82.7 to 82.8 dB at slow, 56.0 to 56.9 dB at fast | at least 40 dB | extracted core |
 
-In the same CI run the drawn core passed the kit's DRC and its LVS (SIGNOFF PASS for signoff/kiezo_core.toml), and signoff/kiezo.toml ended SIGNOFF OPEN, with supply_current its only failed row, which is on the pending list. All four planted faults were caught: the crossed input-pair drains by LVS, A1's undersized common-mode compensation by cmfb_stability, the bias's VCMO diode ten times too wide by model_refresh_bound (2.49 mV at tt, 3.14 mV at slow and 0.68 mV at fast), and READY rising with S3 by sequencer_bench (530 failures).
+In the same CI run the drawn core passed the kit's DRC and its LVS (SIGNOFF PASS for signoff/kiezo_core.toml, with the crossed input-pair drains caught by LVS), and signoff/kiezo.toml ended SIGNOFF OPEN: supply_current is its only failed row, and the planted fault cm_cap_decimal is not caught. Both are on the pending list. With A1's common-mode compensation capacitors at a tenth of their size, cmfb_stability falls from 66.2° to 52.3° and still passes its 45°, because the resized A1's CMC pole and output wiring now set most of the margin. The bias's VCMO diode ten times too wide was caught by model_refresh_bound, and READY rising with S3 by sequencer_bench. No release is cut.
 
-`signoff run --release` was tried on each configuration from the same clone. signoff/kiezo_core.toml ended `SIGNOFF PASS kiezo_core: 6 passed; not applicable: lef, rebuilt, goals`. signoff/kiezo.toml ended `SIGNOFF FAIL kiezo (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, because a release allows no open item and supply_current has no figure. No release is cut.
+At fast, core_a1_gain reads 5 to 6 dB less than a1_gain. Both benches have S1 open, so the output clamp conducts in both, but core_gain holds the hold nodes from the bench and reads the gain differently; the gap was not looked into further.
 
 Trip error over 30 fixed-seed mismatch samples, from the trip_error runs of the same CI run, summarised by the script that `make mc` uses:
 
 | corner | vcm | mean | sigma | min | max |
 |---|---|---|---|---|---|
-| tt | 0 | 10.5 µV | 36.7 µV | −72.5 µV | 100.6 µV |
-| tt | 0.3 V | 10.3 µV | 37.4 µV | −74.1 µV | 103.1 µV |
-| slow | 0 | 6.4 µV | 47.5 µV | −97.6 µV | 143.1 µV |
-| slow | 0.3 V | 6.1 µV | 50.3 µV | −105.1 µV | 151.0 µV |
-| fast | 0 | 30.4 µV | 56.8 µV | −81.4 µV | 126.6 µV |
-| fast | 0.3 V | 28.2 µV | 53.4 µV | −77.0 µV | 119.3 µV |
+| tt | 0 | 2.4 µV | 3.3 µV | −4.1 µV | 8.5 µV |
+| tt | 0.3 V | 2.2 µV | 3.7 µV | −5.2 µV | 8.8 µV |
+| slow | 0 | 5.2 µV | 4.1 µV | −3.1 µV | 15.0 µV |
+| slow | 0.3 V | 4.9 µV | 4.0 µV | −2.3 µV | 13.1 µV |
+| fast | 0 | 12.2 µV | 13.0 µV | −14.6 µV | 43.9 µV |
+| fast | 0.3 V | 13.1 µV | 14.0 µV | −12.0 µV | 47.5 µV |
+
+The spread is a tenth of what the first landing's A1 gave (σ 37 to 57 µV), because A2's gm2 is four times larger and the offset loop leaves a quarter of the residual per mV of Vos1.
 
 An earlier version of this page put the narrower spread of the extracted core down to per-finger mismatch draws in the extraction. That explanation is withdrawn. The kit scales delvto and factuo with the area of the whole device, so one draw for a 20-finger device has the same sigma as twenty draws of one finger each, and the schematic figures it was compared with came from an earlier A1 and an earlier trip reading. The long DC mismatch run below puts the schematic and the extracted core side by side on the same deck.
 
@@ -79,21 +82,23 @@ With one device group mismatched at a time (schematic, slow, vcm 0.3 V, 100 samp
 
 ## Model
 
-The real-number model (Real-number model) takes A1's gain, pole and output limits, gm2/gm1, Vos1, the injection step, the droop rate, the comparator's thresholds and delay, and two noise terms from block runs on the extracted core at each corner, and runs with the sequencer's own RTL in Icarus. With 5 mV in series with A1's positive input, the extracted transistors tripped at −46.6, −52.7 and −78.1 µV from 25 mV at tt, slow and fast, and the model at −42.2, −42.6 and −96.0 µV. Over 1,000 refreshes with the estimated noise (36.8, 35.8 and 44.4 µV stored at each sample, 17.1, 14.5 and 28.2 µV during comparison, both input-referred), the trip error had a mean of −39.0, −40.0 and −90.2 µV and a spread of 39.2, 37.8 and 51.7 µV. The 5 mV series offset stays in these runs, so each mean carries the loop's residual of that offset, 25 µV at tt and 84 µV at fast, where A1 has its least gain. That residual is why the stretch figure is missed at fast. No crossing gave a second TRIP edge at the model's 200 µV/µs ramp. On 200 slow crossings at 10 µV/µs, where A1's noise can toggle the comparator, the model counted 0.02, 0 and 0.52 extra edges per crossing at tt, slow and fast, and at most 4 in one crossing at fast (CI run of commit 33a2a92), so a system that acts on TRIP should take its first rising edge. ngspice has no periodic noise analysis, so the noise is an estimate from .noise (Real-number model, "Parameters").
+The real-number model (Real-number model) takes A1's gain, pole and output limits, gm2/gm1, Vos1, the injection step, the droop rate, the comparator's thresholds and delay, and two noise terms from block runs on the extracted core at each corner, and runs with the sequencer's own RTL in Icarus. In the CI run of commit d4d2253, with 5 mV in series with A1's positive input, the extracted transistors tripped at −9.4, −5.0 and −19.9 µV from 25 mV at tt, slow and fast, and the model at −18.6, −14.7 and −58.5 µV. Over 1,000 refreshes with the estimated noise (43.8, 43.0 and 49.3 µV stored at each sample, 7.5, 4.4 and 18.9 µV during comparison, both input-referred), the trip error had a mean of −16.8, −13.2 and −52.9 µV and a spread of 43.9, 42.8 and 52.7 µV, and the stretch goal of 250 µV is now met at every corner (223.0 µV at fast). The stored noise is larger than on the first landing's A1 (36 to 44 µV), because a four times larger gm2 widens the offset loop's bandwidth. No crossing gave a second TRIP edge at the model's 200 µV/µs ramp. On 200 slow crossings at 10 µV/µs, where A1's noise can toggle the comparator, the model counted no extra edge at tt and slow and 0.21 extra edges per crossing at fast, at most 4 in one crossing, so a system that acts on TRIP should take its first rising edge. ngspice has no periodic noise analysis, so the noise is an estimate from .noise (Real-number model, "Parameters").
 
 ## Open items
 
-signoff/pending lists what is not met. supply_current has no figure, because the supply deck with the routed sequencer as kit cells stops with "timestep too small", first in the supply ramp and later at clock edges, and the routed sequencer alone stops at a clock edge under every option tried. supply_run_time stays open with it: the sequencer as transistors costs 10 to 20 s of one core per simulated µs, so the 88 µs deck would take 15 to 30 minutes against the 40 s ceiling. The attempts are recorded in Design failures, "Supply deck with the routed sequencer". The stretch row model_refresh_trip gates nothing, and its miss at fast is listed under a key of the project's own.
+signoff/pending lists what is not met. supply_current has no figure, because the supply deck with the routed sequencer as kit cells stops with "timestep too small", first in the supply ramp and later at clock edges, and the routed sequencer alone stops at a clock edge under every option tried. supply_run_time stays open with it: the sequencer as transistors costs 10 to 20 s of one core per simulated µs, so the 88 µs deck would take 15 to 30 minutes against the 40 s ceiling. The attempts are recorded in Design failures, "Supply deck with the routed sequencer". The planted fault cm_cap_decimal is no longer caught (see Results) and stays in as a listed miss. The trip deck now exceeds the 40 s ceiling of a whole-circuit run (whole_run_time, see below). The DC offset deck and the trip deck disagree by 21.3 µV against the 20 µV of the method check at −8 mV (offset_dc_trip_agreement, Offset range).
 
 ## Simulation cost
 
-Each whole-circuit run is one ngspice process on one core. The times below are the user CPU times of single runs of the decks that the CI run of commit 97d9e63 wrote, rerun with ngspice six at a time on eight cores, with the extracted core and vcm 0.3 V (trip: mismatch sample 1). Run alone, the trip deck at tt took 36.5 s, so contention adds about 15%.
+Each whole-circuit run is one ngspice process, and about half of its CPU time is spent in the sequencer's co-simulation beside ngspice's own analysis. The times below are the user CPU times of single runs of the decks that `bash .ci/run` wrote, each rerun alone on a quiet machine, with the extracted core and vcm 0.3 V: main and delay from the CI run of commit d4d2253, trip (mismatch sample 1) from that of commit 74f60c9, whose trip deck and circuit are the same.
 
 | deck | tt | slow | fast |
 |---|---|---|---|
-| main (76 µs) | 20.8 s | 22.6 s | 23.3 s |
-| trip (144.5 µs) | 43.1 s (36.5 s alone) | 36.2 s | 39.0 s |
-| delay (43 µs) | 14.3 s | 11.5 s | 15.3 s |
+| main (76 µs) | 29.8 s | 27.9 s | 30.8 s |
+| trip (144.5 µs) | 45.5 s | 53.8 s | 65.7 s |
+| delay (43 µs) | 15.2 s | 14.8 s | 17.8 s |
+
+The trip deck exceeds the 40 s ceiling of a whole-circuit run at every corner, which is open in signoff/pending (whole_run_time). The resized A1 costs about 15% more per iteration than the first landing's, whose trip deck took 36.5 s at tt. A 40 ns step ceiling brought it to 39 to 40 s, but stopped one of the 180 trip_error runs with "timestep too small" in each of two CI runs, so the deck keeps its 20 ns step (Design failures, "Trip deck over the 40 s ceiling after A1's resizing"). CI as a whole took 21 min on eight cores.
 
 The model bench runs the same trip deck with the series offset, four short block runs and the model, about 100 s of wall time for each corner when the three corners ran side by side. The OpenROAD flow takes about a minute on two cores, and `make test` runs it twice, once to build the sequencer's transistor netlist and once as the flow bench. Every whole-circuit run took about 100 s as first landed, because the sequencer's XSPICE co-simulation makes ngspice cut trtol from 7 to 1, and gear integration with reltol 1e-4 was set on top. The configuration now sets `xtrtol=7` with the default tolerances (Design failures, "Whole-circuit runs were four times too slow").
 
