@@ -185,12 +185,17 @@ def switch_off(line):
     return " ".join(kept + ["mm_ok=0"])
 
 
+def used_fallback(log):
+    """Whether an ngspice log shows an operating point from the transient fallback."""
+    with open(log, errors="replace") as handle:
+        return TRANSIENT_FALLBACK in handle.read()
+
+
 def check_fallback(logs):
     """Fail on a log whose operating point came from the transient fallback."""
     for log in logs:
-        with open(log, errors="replace") as handle:
-            if TRANSIENT_FALLBACK in handle.read():
-                raise GroupError(f"{log}: an operating point needed the transient fallback")
+        if used_fallback(log):
+            raise GroupError(f"{log}: an operating point needed the transient fallback")
 
 
 def group_netlist(text, group, groups=GROUPS):

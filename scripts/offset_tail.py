@@ -10,16 +10,13 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 from trip_summary import SummaryError, mean_sigma, number_list, run_folders, sample_figures  # noqa: E402
-from offset_groups import FIGURE as GROUP_FIGURE, GROUPS  # noqa: E402
+from offset_groups import FIGURE as GROUP_FIGURE, GROUPS, used_fallback  # noqa: E402
 
 VIEWS = (("extracted", "extracted core"), ("schematic", "schematic"))
 BENCH, LOG = "offset_dc", "run.log"
 GROUP_BENCH, GROUP_LOG = "offsetgroups", "command.log"
 FIGURES = ("stored_mv", "residual_uv", "residual_out_uv", "vos1_mv")
 RESIDUAL_LIMITS_UV = (100.0, 500.0)
-# ngspice's last resort for an operating point, which can stop before the
-# servo settles and still report success
-TRANSIENT_FALLBACK = "Transient op started"
 # the all-mismatched group run is offset_dc itself, so it must repeat its Vos1
 REPEAT_MV = 1e-3
 
@@ -39,13 +36,8 @@ def over(values, limit):
 
 def fallback_samples(folders, corner, vcm, samples):
     """The samples whose operating points needed the transient fallback."""
-    hits = []
-    for sample in range(1, samples + 1):
-        path = os.path.join(folders[(corner, round(vcm, 9), sample)], LOG)
-        with open(path, errors="replace") as handle:
-            if TRANSIENT_FALLBACK in handle.read():
-                hits.append(sample)
-    return hits
+    return [sample for sample in range(1, samples + 1)
+            if used_fallback(os.path.join(folders[(corner, round(vcm, 9), sample)], LOG))]
 
 
 def run_summary(folders, corner, vcm, samples):

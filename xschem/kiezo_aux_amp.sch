@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 520 -100 0 1 {name=l24 lab=SN}
 C {sg13g2_pr/rhigh.sym} 900 -300 0 0 {name=R1 w=0.5u l=11u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -330 0 1 {name=l25 lab=SP}
 C {devices/lab_pin.sym} 900 -270 0 1 {name=l26 lab=RD1}
-T {rhigh, a quarter of the first landing, so gm2 near 12 uS keeps the stored correction near 7.5 times Vos1, a swing A1 carries with its gain intact} 970 -310 0 0 0.2 0.2 {}
+T {rhigh, a quarter of the first landing, so the stored correction is 8 to 9 times Vos1, a swing A1 carries with its gain intact} 970 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 -150 0 0 {name=R2 w=0.5u l=11u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -180 0 1 {name=l27 lab=RD1}
 C {devices/lab_pin.sym} 900 -120 0 1 {name=l28 lab=RD2}

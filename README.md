@@ -55,7 +55,7 @@ Trip error over 30 fixed-seed mismatch samples, from the trip_error runs of the 
 | fast | 0 | 12.2 µV | 13.0 µV | −14.6 µV | 43.9 µV |
 | fast | 0.3 V | 13.1 µV | 14.0 µV | −12.0 µV | 47.5 µV |
 
-The spread is a tenth of what the first landing's A1 gave (σ 37 to 57 µV), because A2's gm2 is four times larger and the offset loop leaves a quarter of the residual per mV of Vos1.
+The spread is a tenth of what the first landing's A1 gave (σ 37 to 57 µV). gm2/gm1 is three times larger (0.118 at tt in the model bench, against 0.039), and A1 keeps more gain while it carries the correction; how much each contributes was not separated.
 
 An earlier version of this page put the narrower spread of the extracted core down to per-finger mismatch draws in the extraction. That explanation is withdrawn. The kit scales delvto and factuo with the area of the whole device, so one draw for a 20-finger device has the same sigma as twenty draws of one finger each, and the schematic figures it was compared with came from an earlier A1 and an earlier trip reading. The long DC mismatch run below puts the schematic and the extracted core side by side on the same deck.
 
@@ -82,7 +82,7 @@ With one device group mismatched at a time (schematic, slow, vcm 0.3 V, 100 samp
 
 ## Model
 
-The real-number model (Real-number model) takes A1's gain, pole and output limits, gm2/gm1, Vos1, the injection step, the droop rate, the comparator's thresholds and delay, and two noise terms from block runs on the extracted core at each corner, and runs with the sequencer's own RTL in Icarus. In the CI run of commit d4d2253, with 5 mV in series with A1's positive input, the extracted transistors tripped at −9.4, −5.0 and −19.9 µV from 25 mV at tt, slow and fast, and the model at −18.6, −14.7 and −58.5 µV. Over 1,000 refreshes with the estimated noise (43.8, 43.0 and 49.3 µV stored at each sample, 7.5, 4.4 and 18.9 µV during comparison, both input-referred), the trip error had a mean of −16.8, −13.2 and −52.9 µV and a spread of 43.9, 42.8 and 52.7 µV, and the stretch goal of 250 µV is now met at every corner (223.0 µV at fast). The stored noise is larger than on the first landing's A1 (36 to 44 µV), because a four times larger gm2 widens the offset loop's bandwidth. No crossing gave a second TRIP edge at the model's 200 µV/µs ramp. On 200 slow crossings at 10 µV/µs, where A1's noise can toggle the comparator, the model counted no extra edge at tt and slow and 0.21 extra edges per crossing at fast, at most 4 in one crossing, so a system that acts on TRIP should take its first rising edge. ngspice has no periodic noise analysis, so the noise is an estimate from .noise (Real-number model, "Parameters").
+The real-number model (Real-number model) takes A1's gain, pole and output limits, gm2/gm1, Vos1, the injection step, the droop rate, the comparator's thresholds and delay, and two noise terms from block runs on the extracted core at each corner, and runs with the sequencer's own RTL in Icarus. In the CI run of commit d4d2253, with 5 mV in series with A1's positive input, the extracted transistors tripped at −9.4, −5.0 and −19.9 µV from 25 mV at tt, slow and fast, and the model at −18.6, −14.7 and −58.5 µV. Over 1,000 refreshes with the estimated noise (43.8, 43.0 and 49.3 µV stored at each sample, 7.5, 4.4 and 18.9 µV during comparison, both input-referred), the trip error had a mean of −16.8, −13.2 and −52.9 µV and a spread of 43.9, 42.8 and 52.7 µV, and the stretch goal of 250 µV is now met at every corner (223.0 µV at fast). The stored noise is larger than on the first landing's A1 (36 to 44 µV), because a gm2/gm1 three times larger (0.118 against 0.039 at tt) widens the offset loop's bandwidth. No crossing gave a second TRIP edge at the model's 200 µV/µs ramp. On 200 slow crossings at 10 µV/µs, where A1's noise can toggle the comparator, the model counted no extra edge at tt and slow and 0.21 extra edges per crossing at fast, at most 4 in one crossing, so a system that acts on TRIP should take its first rising edge. ngspice has no periodic noise analysis, so the noise is an estimate from .noise (Real-number model, "Parameters").
 
 ## Open items
 
