@@ -156,6 +156,20 @@ the extracted core.
    * - R17. The bias unit current spreads 4.3 times over the corners (0.60,
        1.03 and 2.59 µA), so the IP draws about 70 µA at fast.
      - minor
-     - Open. The supply work takes the bias resistor and its reference.
-     - signoff/pending (supply_current); the supply bench at every corner
-       once it runs to its end.
+     - The bias resistor is a 0.5 µm by 130 µm rppd in place of rhigh. rppd
+       moves by 10% over the kit's resistor corners and by +170 ppm/K, where
+       rhigh moves by 25% and by −2300 ppm/K, and both of rhigh's shifts
+       raised the current at fast and lowered it at slow. The unit current
+       is now 0.77, 1.04 and 1.63 µA at slow, tt and fast, a spread of 2.1
+       times, and the mean VDDA current over a refresh is 23.7, 32.4 and
+       50.9 µA (main deck, vcm 0). What remains is mostly the PTAT
+       ΔVGS of the beta multiplier. K = 8 or a series rsil segment would
+       narrow it by only 5% to 10% for much more area, so neither was kept.
+       Note that gm2/gm1 at fast rises from 0.106 to 0.140 with the lower
+       current, so the model's sampled noise grows from 49.3 µV to 58.1 µV
+       and model_refresh_trip reads 248.3 µV against its 250 µV stretch
+       goal there.
+     - startup bench (``unit_ua``) at tt, slow, fast and the five
+       crossings, and the main deck with the mean of VDDA from 10 µs to
+       74 µs. supply_current stays in signoff/pending until the supply
+       bench runs to its end.

@@ -54,10 +54,10 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l26 lab=VBN}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l27 lab=NR}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l28 lab=VSSA}
 T {K = 4 copy} 70 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R1 w=0.5u l=20.5u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=R1 w=0.5u l=130u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l29 lab=NR}
 C {devices/lab_pin.sym} 0 830 0 1 {name=l30 lab=VSSA}
-T {rhigh, sets the core current to 1 uA} 70 790 0 0 0.2 0.2 {}
+T {rppd, 1 uA at tt, only 10% and +170 ppm/K over the corners (rhigh 25% and -2300 ppm/K)} 70 790 0 0 0.2 0.2 {}
 T {start-up} 400 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M8 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l31 lab=VDDA}
