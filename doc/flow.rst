@@ -180,3 +180,10 @@ The script stops if the routed ports differ from this list. Each cell is an
 instance of the kit's cell, in the kit CDL's pin order, which is the same as
 that of the kit's SPICE netlist that the benches simulate. The supply and
 seqprobe testbenches include this netlist.
+
+Every routed net carries its wire load, a capacitor to VSS of the net's total
+capacitance in the flow's own SPEF (6_final.spef), ground and coupling
+together. The routed sequencer has 126 such nets, from 0.1 fF to 12 fF and
+0.33 pF in all. The script stops if a SPEF net is missing from the netlist, or
+if a net that joins two pins or leaves through a port has no capacitance in
+the SPEF.

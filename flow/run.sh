@@ -75,7 +75,8 @@ for corner in slow fast; do
 done
 
 # Write the routed cells as the subcircuit that the top netlist expects
-# write_cdl leaves out the fill cells, which have no devices.
+# write_cdl leaves out the fill cells, which have no devices. Each routed
+# net carries its capacitance from the flow's SPEF as a wire load.
 echo "flow: writing $work/kiezo_sequencer_cells.spice"
 cdl=$work/timing/kiezo_sequencer.cdl
 if ! FLOW_ODB=$results/6_final.odb KIT_CDL=$kit/cdl/sg13g2_stdcell.cdl FLOW_CDL=$cdl \
@@ -83,7 +84,7 @@ if ! FLOW_ODB=$results/6_final.odb KIT_CDL=$kit/cdl/sg13g2_stdcell.cdl FLOW_CDL=
     tail -n 20 "$work/timing/cdl.log" >&2
     fail "write_cdl failed, see $work/timing/cdl.log"
 fi
-python3 "$flow/flow_reports.py" cells "$cdl" "$work/kiezo_sequencer_cells.spice.new" \
+python3 "$flow/flow_reports.py" cells "$cdl" "$results/6_final.spef" "$work/kiezo_sequencer_cells.spice.new" \
     || fail "the routed netlist does not match the sequencer"
 mv "$work/kiezo_sequencer_cells.spice.new" "$work/kiezo_sequencer_cells.spice"
 

@@ -40,6 +40,42 @@ X_120_ _001_ clknet_2_2__leaf_clk net15 refresh_meta\\[0\\]
 """
 
 
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "kiezo_sequencer"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 _039_
+*2 count\\[3\\]
+*3 refresh[1]
+*4 net2
+*5 clknet_2_2__leaf_clk
+*216 _091_
+
+*D_NET *1 0.00143904
+*CONN
+*I *216:A I *D sg13g2_nand2b_2
+*END
+
+*D_NET *2 0.000410071
+*END
+
+*D_NET *3 0.0025
+*END
+
+*D_NET *4 0.0002
+*END
+
+*D_NET *5 0.012
+*END
+"""
+
+# nets of CDL that join one pin only and leave through no port
+CDL_SINGLE = ["_006_", "_001_", "net15", "refresh_meta_0"]
+
+
 class Files(unittest.TestCase):
 
     def write(self, name, text):
@@ -140,6 +176,85 @@ class RoutedCells(unittest.TestCase):
     def test_garbled(self):
         with self.assertRaises(flow_reports.FlowError):
             flow_reports.routed_cells(CDL.replace(".ENDS kiezo_sequencer", "M1 a b c d nmos"))
+
+
+class NetCaps(unittest.TestCase):
+
+    def test_known_answers_in_farads(self):
+        caps = flow_reports.net_caps(SPEF)
+        self.assertAlmostEqual(caps["_039_"], 1.43904e-15, delta=1e-21)
+        self.assertAlmostEqual(caps["count_3"], 0.410071e-15, delta=1e-21)
+        self.assertAlmostEqual(caps["refresh_1"], 2.5e-15, delta=1e-21)
+        self.assertAlmostEqual(caps["clknet_2_2__leaf_clk"], 12e-15, delta=1e-21)
+        self.assertEqual(len(caps), 5)
+
+    def test_femtofarad_unit(self):
+        caps = flow_reports.net_caps(SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))
+        self.assertAlmostEqual(caps["_039_"], 1.43904e-18, delta=1e-24)
+
+    def test_missing_unit(self):
+        with self.assertRaises(flow_reports.FlowError):
+            flow_reports.net_caps(SPEF.replace("*C_UNIT 1 PF\n", ""))
+
+    def test_garbled_capacitance(self):
+        with self.assertRaises(flow_reports.FlowError):
+            flow_reports.net_caps(SPEF.replace("*D_NET *2 0.000410071", "*D_NET *2 0.00041O"))
+
+    def test_negative_capacitance(self):
+        with self.assertRaises(flow_reports.FlowError):
+            flow_reports.net_caps(SPEF.replace("*D_NET *2 0.000410071", "*D_NET *2 -0.0004"))
+
+    def test_unmapped_name(self):
+        with self.assertRaises(flow_reports.FlowError):
+            flow_reports.net_caps(SPEF.replace("*D_NET *4 0.0002", "*D_NET *9 0.0002"))
+
+    def test_no_nets(self):
+        with self.assertRaises(flow_reports.FlowError):
+            flow_reports.net_caps(SPEF.split("*D_NET")[0])
+
+
+class WireLoads(unittest.TestCase):
+
+    def cells(self, spef=SPEF, cdl=CDL):
+        return flow_reports.routed_cells(cdl, caps=flow_reports.net_caps(spef))
+
+    def test_one_capacitor_per_net_before_the_end(self):
+        lines = self.cells().splitlines()
+        self.assertIn("Cwire2 count_3 VSS 4.1007e-16", lines)
+        self.assertIn("Cwire1 clknet_2_2__leaf_clk VSS 1.2000e-14", lines)
+        self.assertIn("Cwire4 refresh_1 VSS 2.5000e-15", lines)
+        self.assertTrue(lines[-2].startswith("Cwire"))
+        self.assertEqual(lines[-1], ".ends kiezo_sequencer_cells")
+        self.assertEqual(sum(line.startswith("Cwire") for line in lines), 5)
+        self.assertIn("5 nets, 16.5 fF in all", self.cells())
+
+    def test_spef_net_not_in_the_netlist(self):
+        with self.assertRaises(flow_reports.FlowError):
+            self.cells(spef=SPEF.replace("*4 net2", "*4 net99"))
+
+    def test_wired_net_without_capacitance(self):
+        # _039_ joins two pins once a second cell reads it
+        spef = SPEF.replace("*D_NET *1 0.00143904", "*D_NET *6 0.00143904").replace("*1 _039_", "*6 net15")
+        cdl = CDL.replace("Xinput3 net2", "Xinput3 _039_ net2")
+        with self.assertRaises(flow_reports.FlowError):
+            self.cells(spef=spef, cdl=cdl)
+
+    def test_unwired_nets_may_lack_capacitance(self):
+        text = self.cells()
+        for net in CDL_SINGLE:
+            self.assertNotIn(f" {net} VSS", text)
+
+    def test_command_fails_on_a_missing_spef(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(lambda: subprocess.run(["rm", "-rf", folder]))
+        cdl = os.path.join(folder, "seq.cdl")
+        with open(cdl, "w") as handle:
+            handle.write(CDL)
+        out = os.path.join(folder, "cells.spice")
+        result = subprocess.run([sys.executable, SCRIPT, "cells", cdl, cdl + ".missing", out],
+                                capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertFalse(os.path.exists(out))
 
 
 if __name__ == "__main__":
