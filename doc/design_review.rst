@@ -162,14 +162,14 @@ the extracted core.
        raised the current at fast and lowered it at slow. The unit current
        is now 0.77, 1.04 and 1.63 µA at slow, tt and fast, a spread of 2.1
        times, and the mean VDDA current over a refresh is 23.7, 32.4 and
-       50.9 µA (main deck, vcm 0). What remains is mostly the PTAT
+       50.9 µA (copies of the main deck run by hand, vcm 0, sequencer as
+       RTL). What remains is mostly the PTAT
        ΔVGS of the beta multiplier. K = 8 or a series rsil segment would
        narrow it by only 5% to 10% for much more area, so neither was kept.
        Note that gm2/gm1 at fast rises from 0.106 to 0.140 with the lower
        current, so the model's sampled noise grows from 49.3 µV to 58.1 µV
        and model_refresh_trip reads 248.3 µV against its 250 µV stretch
        goal there.
-     - startup bench (``unit_ua``) at tt, slow, fast and the five
-       crossings, and the main deck with the mean of VDDA from 10 µs to
-       74 µs. supply_current stays in signoff/pending until the supply
-       bench runs to its end.
+     - supply bench at tt, slow and fast with the routed sequencer as kit
+       cells (supply_current, and supply_current_corners, which holds the
+       same 60 µA at every corner), and the startup bench (``unit_ua``).

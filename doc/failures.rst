@@ -288,6 +288,66 @@ with ``cshunt=1e-16``, and 15 s with gear and ``chgtol=1e-16``, so an 88 µs
 run with it as transistors would take 15 to 22 minutes against the 40 s
 ceiling.
 
+Supply deck over a whole refresh
+--------------------------------
+
+The routed sequencer now carries the wire load of every net from the flow's
+SPEF (Sequencer flow, "Transistor netlist"), and the supply deck places time
+points on the clock edges by a PWL source whose corners are breakpoints.
+Between edges the step is 20 ns. The cells' charges stay under the
+truncation-error tolerance, so ngspice sets no shorter step for them by
+itself, and a uniform 1 ns step over the 88 µs deck costs 88,000 points.
+Three settings were tried on the sequencer alone (125 cells on 1.2 V from the
+start, RST_N released at 2.1 µs, REFRESH at 00, the outputs loading inverters
+on a supply of their own), with the mean VDD current taken over the 64 µs
+from the first opening of S1. Each run was made by hand in ngspice 45.
+
+#. CLK through 50 ohm with 5 ns edges, KLU, and breakpoints every 0.5 ns over
+   the first 10 ns of each edge. The deck ran to its end at tt (1.714 µA) and
+   at slow (1.389 µA), and stopped at fast at 30.50 µs (node net7). With
+   breakpoints every 1 ns it stopped at tt at 30.75 µs, and KLU with a
+   uniform 1 ns step stopped at 3.00 µs. These runs used ngspice's default
+   two OpenMP threads, because the hand-written .spiceinit did not set
+   ``num_threads=1`` as signoff does (1,013 s of user time for 681 s of wall
+   time at tt, four runs side by side).
+#. CLK, RST_N and REFRESH from kit buffers (sg13g2_buf_1) on a supply of their
+   own, with the same settings. It stopped at tt at 9.00 µs (net7). Over
+   12 µs the same deck passed that point with any one of ``rshunt=1e12``,
+   ``gmin=1e-15``, gear, ``chgtol=1e-17``, ``reltol=1e-4``, ``cshunt=1e-17``,
+   or the default solver in place of KLU. A stop that any small change moves
+   fits the OSDI retry cause given above. net7 is also the first node of the
+   routed netlist, and ngspice likely names the first node that fails its
+   convergence test, so the node in these stops says little about where the
+   trouble starts.
+#. The kit buffers of the second setting, KLU and ``rshunt=1e12``. The deck
+   ran to its end at every corner: 1.638, 1.377 and 4.282 µA at tt, slow and
+   fast, in 836, 902 and 862 s of one core (four runs side by side). With gear
+   in place of the shunt, fast ran too and gave 3.966 µA, 7% less.
+
+The supply deck took the third setting, with the breakpoints moved to 2 ns to
+8 ns into each edge, where the clock buffer switches and the cells follow.
+Under signoff, with the former rhigh bias and both supplies ramping over
+1 µs, the deck ran to its end at tt (34.95 µA, 1.652 µA of it on VDDD) and at
+fast (87.86 µA), and stopped at slow at 0.451 µs in the supply ramp (node
+xdut.xana.xbias.nr). With the rppd bias it stopped at slow at the same time
+(node xdut.xana.vbp). Over 3 µs at slow the stop went away with VDDD up from
+the start, with both supplies up from an operating point, and with
+breakpoints every 1 ns from 0.1 µs to 1.2 µs, and it moved to 0.851 µs with a
+2 µs ramp. With VDDD up from the start and VDDA ramping alone, the whole
+deck ran to its end at slow (25.91 µA, 1.388 µA on VDDD) and at fast (57.23
+µA, the same as with both ramping), but stopped at tt at 33.00 µs, 2.8 ns into
+a clock edge (node xdut.xana.vbpc). The deck keeps both supplies ramping,
+which reaches the end at tt and fast, and supply_current_corners stays open
+at slow (signoff/pending).
+
+Halving the largest step checks the setting. With a 10 ns step and
+breakpoints every 0.25 ns, the tt run of the supply deck (former bias, both
+supplies ramping) gave 1.605 µA on VDDD against 1.652 µA, 2.8% less, and
+33.300 µA on VDDA against 33.300 µA. On the sequencer alone with CLK through
+50 ohm it gave 1.676 µA against 1.714 µA, 2.2% less. Both are within the 5%
+that the setting must hold. The 7% between gear and trapezoidal integration
+at fast (third setting above) is not covered by that check.
+
 CMFB bench stopped before it ran
 --------------------------------
 

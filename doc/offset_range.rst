@@ -15,7 +15,8 @@ How A1 keeps its range
 Three choices keep A1 linear while it carries the stored correction.
 
 * A2's degeneration is four 0.5 µm by 11 µm rhigh segments, so gm1/gm2 is
-  about 8, and 8 mV of Vos1 needs only 60 mV to 75 mV of stored difference,
+  about 8 (7.1 at fast since the bias resistor became rppd, from a droop
+  run made by hand), and 8 mV of Vos1 needs only 60 mV to 75 mV of stored difference,
   which A1 carries as a swing of about ±35 mV on each output.
 * The folded nodes FP and FN are held at VFREF by a PMOS pair booster on each
   side. VFREF is half the voltage of a long NMOS diode, so it follows the
