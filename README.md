@@ -11,40 +11,41 @@ bias: beta multiplier with start-up; sequencer: CLK, RST_N, REFRESH[1:0] -> S1, 
 
 ## Results
 
-The figures below come from `bash .ci/run` with an empty HOME on a clean clone of commit d4d2253, whose `signoff run signoff/kiezo.toml` ran every row at the corners named (20 min 59 s of wall time on eight cores, within the 30 minutes that CI may take). kiezo_core is drawn (Core layout) and every bench that holds it simulates its extraction, with capacitance only: main, trip, delay, dvdt, autozero, droop, preamp, startup, offsetrange and the model's block runs. The bias, comparator, output switches and sequencer cells stay schematics there, which is why signoff labels these rows "on the schematic". The azloop and cmfb benches build A1 and A2 from their schematics, so that they can open a loop, and their figures are schematic figures. The model rows come from the real-number model with its parameters taken from block runs on the extracted core at the same corner. A range is the spread over the runs of that row, and the worst value is the one against the limit. The datasheet (doc/datasheet.rst) has the same rows with min, typical and max.
+The figures below come from `bash .ci/run` with an empty HOME on a clean clone of commit 432993f, whose `signoff run signoff/kiezo.toml` ran every row at the corners named (34 min 18 s of wall time on eight cores, over the 30 minutes that CI may take, because the supply deck runs about 15 minutes at each corner). kiezo_core is drawn (Core layout) and every bench that holds it simulates its extraction, with capacitance only: main, trip, delay, dvdt, autozero, droop, preamp, startup, supply, offsetrange and the model's block runs. The bias, comparator, output switches and sequencer cells stay schematics there, which is why signoff labels these rows "on the schematic". The azloop and cmfb benches build A1 and A2 from their schematics, so that they can open a loop, and their figures are schematic figures. The model rows come from the real-number model with its parameters taken from block runs on the extracted core at the same corner. A range is the spread over the runs of that row, and the worst value is the one against the limit. The datasheet (doc/datasheet.rst) has the same rows with min, typical and max.
 
 | row | figure | limit | view |
 |---|---|---|---|
 | main_tt | 25.145 mV | 24.5 to 25.5 mV | extracted core |
-| main_corners | 25.144 to 25.145 mV at tt, 25.216 to 25.217 mV at slow, 25.057 to 25.058 mV at fast (vcm 0 and 0.3 V) | 24.5 to 25.5 mV | extracted core |
-| trip_error | −14.6 to +47.5 µV over 180 runs (table below) | ±500 µV | extracted core |
-| autozero_time | 0.74 to 0.76 µs at tt, 1.08 to 1.09 µs at slow, 0.30 to 0.31 µs at fast | at most 5 µs | extracted core |
-| prop_delay | 0.298 µs at tt, 0.449 µs at slow, 0.192 µs at fast | at most 1 µs | extracted core |
-| droop | 23.6 µV at fast | at most 150 µV | extracted core |
+| main_corners | 25.143 to 25.145 mV at tt, 25.196 mV at slow, 25.064 mV at fast (vcm 0 and 0.3 V) | 24.5 to 25.5 mV | extracted core |
+| trip_error | −16.3 to +43.4 µV over 180 runs | ±500 µV | extracted core |
+| autozero_time | 0.74 to 0.76 µs at tt, 1.06 to 1.07 µs at slow, 0.37 to 0.38 µs at fast | at most 5 µs | extracted core |
+| prop_delay | 0.297 µs at tt, 0.389 µs at slow, 0.232 µs at fast | at most 1 µs | extracted core |
+| droop | 22.2 µV at fast | at most 150 µV | extracted core |
 | false_trip | 0 at tt, slow and fast | 0 | extracted core |
-| supply_current | no figure (**open**, signoff/pending) | at most 60 µA | the supply deck stops with "timestep too small" (Design failures, "Supply deck with the routed sequencer"); an earlier one-off deck with the sequencer as RTL gave 29.0 µA without the logic's own current, and it was not kept |
-| a1_gain | 79.2 to 79.5 dB at tt, 82.9 to 83.0 dB at slow, 61.6 to 62.1 dB at fast | at least 40 dB | extracted core |
-| autozero_loop_stability | 88.2° to 88.8° at every corner | at least 60° | schematic |
-| cmfb_stability | 66.2° to 70.6° in blanking, at least 77.7° in comparison and 92.4° in sampling; the output common mode sits 5.9 to 14.5 mV above VCMO | at least 45° | schematic |
-| bias_startup | 1.45 and 5.69 µs at tt, 2.51 and 6.34 µs at slow, 0.79 and 4.80 µs at fast (1 µs and 100 µs ramps) | at most 10 µs | extracted core |
-| model_agreement | 9.2 µV at tt, 9.7 µV at slow, 38.6 µV at fast | at most 50 µV | model against extracted core |
-| model_refresh_trip (stretch) | 154.1 µV at tt, 148.3 µV at slow, 223.0 µV at fast | at most 250 µV | model |
+| supply_current | 35.28 µA at tt (33.62 µA VDDA, 1.65 µA VDDD) | at most 60 µA | extracted core, routed sequencer as kit cells with its wire loads |
+| supply_current_corners (own row) | 35.28 µA at tt, 57.23 µA at fast, no figure at slow (**open**, signoff/pending) | at most 60 µA | the same |
+| a1_gain | 79.2 to 79.5 dB at tt, 82.8 dB at slow, 59.2 to 59.5 dB at fast | at least 40 dB | extracted core |
+| autozero_loop_stability | 87.8° to 88.8° at every corner | at least 60° | schematic |
+| cmfb_stability | at least 68.0° at every corner and state | at least 45° | schematic |
+| bias_startup | 1.45 and 5.70 µs at tt, 2.23 and 6.45 µs at slow, 0.89 and 4.62 µs at fast (1 µs and 100 µs ramps) | at most 10 µs | extracted core |
+| model_agreement | 8.9 µV at tt, 7.8 µV at slow, 41.4 µV at fast | at most 50 µV | model against extracted core |
+| model_refresh_trip (stretch) | 153.5 µV at tt, 138.0 µV at slow, 248.3 µV at fast | at most 250 µV | model |
 | sequencer_bench | 0 failures | 0 | RTL with the model |
 | sequencer_reset | 0 unknown outputs | 0 | RTL with the model |
 | sequencer_route | 0 violations | 0 | routed netlist |
 | sequencer_setup_slow, _fast | 398.83 ns, 399.36 ns | at least 0 | routed netlist, 5% derate |
 | sequencer_hold_slow, _fast | 0.314 ns, 0.103 ns | at least 0 | routed netlist, 5% derate |
 | core_area (reported) | 10,779 µm² (81.2 by 132.75 µm) | none | drawn layout |
-| offset_loop_gain (own row) | 62.8 to 63.1 dB at tt, 66.8 to 66.9 dB at slow, 47.6 to 48.3 dB at fast | at least 32 dB | schematic |
-| model_refresh_bound (own row) | 154.1, 148.3 and 223.0 µV at tt, slow and fast | at most 500 µV | model |
-| offset_range (own row) | 24.1 to 24.4 µV at tt, 24.9 to 25.0 µV at slow, 65.8 to 71.4 µV at fast | at most 500 µV | extracted core |
-| core_a1_gain (signoff/kiezo_core.toml) | 79.2 to 79.5 dB at tt, 82.7 to 82.8 dB at slow, 56.0 to 56.9 dB at fast | at least 40 dB | extracted core |
+| offset_loop_gain (own row) | 62.8 to 63.0 dB at tt, 64.9 to 65.1 dB at slow, 49.7 to 50.3 dB at fast | at least 32 dB | schematic |
+| model_refresh_bound (own row) | 153.5, 138.0 and 248.3 µV at tt, slow and fast | at most 500 µV | model |
+| offset_range (own row) | 24.0 to 25.5 µV at tt, 23.6 to 24.0 µV at slow, 62.0 to 63.7 µV at fast | at most 500 µV | extracted core |
+| core_a1_gain (signoff/kiezo_core.toml, bias voltages from the bench, so unchanged by the bias) | 79.2 to 79.5 dB at tt, 82.7 to 82.8 dB at slow, 56.0 to 56.9 dB at fast | at least 40 dB | extracted core |
 
-In the same CI run the drawn core passed the kit's DRC and its LVS (SIGNOFF PASS for signoff/kiezo_core.toml, with the crossed input-pair drains caught by LVS), and signoff/kiezo.toml ended SIGNOFF OPEN: supply_current is its only failed row, and the planted fault cm_cap_decimal is not caught. Both are on the pending list. With A1's common-mode compensation capacitors at a tenth of their size, cmfb_stability falls from 66.2° to 52.3° and still passes its 45°, because the resized A1's CMC pole and output wiring now set most of the margin. The bias's VCMO diode ten times too wide was caught by model_refresh_bound, and READY rising with S3 by sequencer_bench. No release is cut.
+In the same CI run the drawn core passed the kit's DRC and its LVS (SIGNOFF PASS for signoff/kiezo_core.toml, with the crossed input-pair drains caught by LVS), and signoff/kiezo.toml ended SIGNOFF OPEN: supply_current_corners is its only failed row (no figure at slow), and the planted fault cm_cap_decimal is not caught. Both are on the pending list. With A1's common-mode compensation capacitors at a tenth of their size, cmfb_stability fell from 66.2° to 52.3° in the run of commit d4d2253 and still passes its 45°, because the resized A1's CMC pole and output wiring now set most of the margin. The bias's VCMO diode ten times too wide was caught by model_refresh_bound, and READY rising with S3 by sequencer_bench. No release is cut.
 
 At fast, core_a1_gain reads 5 to 6 dB less than a1_gain. Both benches have S1 open, so the output clamp conducts in both, but core_gain holds the hold nodes from the bench and reads the gain differently; the gap was not looked into further.
 
-Trip error over 30 fixed-seed mismatch samples, from the trip_error runs of the same CI run, summarised by the script that `make mc` uses:
+Trip error over 30 fixed-seed mismatch samples, from the trip_error runs of the CI run of commit d4d2253 (before the bias resistor became rppd; the run of 432993f spans −16.3 to +43.4 µV and was not summarised by corner), summarised by the script that `make mc` uses:
 
 | corner | vcm | mean | sigma | min | max |
 |---|---|---|---|---|---|
@@ -80,13 +81,26 @@ No sample's residual exceeded 100 µV. The two views give the same σ(Vos1) with
 
 With one device group mismatched at a time (schematic, slow, vcm 0.3 V, 100 samples), the CMFB shares set 45% of the variance of Vos1 (σ 0.79 mV), the folding sinks 31% (0.65 mV), the PMOS loads 9% (0.36 mV), the input pair 8% (0.32 mV), the boosters 3% and A2 4%. The group variances add up to 1.15 times the variance with every device mismatched (σ 1.174 against 1.097 mV), so the groups' effects partly cancel.
 
+## Supply current
+
+The supply bench runs the whole circuit with the extracted core, the other analog blocks as schematics and the routed sequencer as its 125 kit cells, each routed net loaded with its capacitance from the flow's SPEF. Kit buffers on a supply of their own drive CLK, RST_N and REFRESH. The bench takes the mean VDDA and VDDD currents over exactly one 64 µs refresh from the first opening of S1 after reset, and fails unless S1 opens again 64 µs later. Every figure is from transistors, none from Liberty. The settings that carry the cells through a refresh (KLU, a 1 Tohm node shunt, and breakpoints every 0.5 ns from 2 ns to 8 ns into each clock edge) are described in Design failures, "Supply deck over a whole refresh". Halving the step moved the VDDD current by 2.8% at tt.
+
+| corner | VDDA | VDDD | sum | run |
+|---|---|---|---|---|
+| tt | 33.62 µA | 1.65 µA | 35.28 µA | CI run of commit 432993f |
+| slow | no figure | no figure | no figure | stopped at 0.451 µs in the supply ramp |
+| slow, VDDD up from the start | 24.52 µA | 1.39 µA | 25.91 µA | `signoff sim signoff/kiezo.toml supply` on a copy of the deck, rppd bias |
+| fast | 52.89 µA | 4.34 µA | 57.23 µA | CI run of commit 432993f |
+
+The bias resistor is now rppd in place of rhigh, so the bias unit current spreads 2.1 times over the corners (0.77, 1.04 and 1.63 µA at slow, tt and fast) instead of 4.3 times. With rhigh the same deck gave 87.86 µA at fast (design review, R17).
+
 ## Model
 
 The real-number model (Real-number model) takes A1's gain, pole and output limits, gm2/gm1, Vos1, the injection step, the droop rate, the comparator's thresholds and delay, and two noise terms from block runs on the extracted core at each corner, and runs with the sequencer's own RTL in Icarus. In the CI run of commit d4d2253, with 5 mV in series with A1's positive input, the extracted transistors tripped at −9.4, −5.0 and −19.9 µV from 25 mV at tt, slow and fast, and the model at −18.6, −14.7 and −58.5 µV. Over 1,000 refreshes with the estimated noise (43.8, 43.0 and 49.3 µV stored at each sample, 7.5, 4.4 and 18.9 µV during comparison, both input-referred), the trip error had a mean of −16.8, −13.2 and −52.9 µV and a spread of 43.9, 42.8 and 52.7 µV, and the stretch goal of 250 µV is now met at every corner (223.0 µV at fast). The stored noise is larger than on the first landing's A1 (36 to 44 µV), because a gm2/gm1 three times larger (0.118 against 0.039 at tt) widens the offset loop's bandwidth. No crossing gave a second TRIP edge at the model's 200 µV/µs ramp. On 200 slow crossings at 10 µV/µs, where A1's noise can toggle the comparator, the model counted no extra edge at tt and slow and 0.21 extra edges per crossing at fast, at most 4 in one crossing, so a system that acts on TRIP should take its first rising edge. ngspice has no periodic noise analysis, so the noise is an estimate from .noise (Real-number model, "Parameters").
 
 ## Open items
 
-signoff/pending lists what is not met. supply_current has no figure, because the supply deck with the routed sequencer as kit cells stops with "timestep too small", first in the supply ramp and later at clock edges, and the routed sequencer alone stops at a clock edge under every option tried. supply_run_time stays open with it: the sequencer as transistors costs 10 to 20 s of one core per simulated µs, so the 88 µs deck would take 15 to 30 minutes against the 40 s ceiling. The attempts are recorded in Design failures, "Supply deck with the routed sequencer". The planted fault cm_cap_decimal is no longer caught (see Results) and stays in as a listed miss. The trip deck now exceeds the 40 s ceiling of a whole-circuit run (whole_run_time, see below). The DC offset deck and the trip deck disagree by 21.3 µV against the 20 µV of the method check at −8 mV (offset_dc_trip_agreement, Offset range).
+signoff/pending lists what is not met. supply_current_corners has no figure at slow, because the supply deck stops there with "timestep too small" at 0.451 µs in the supply ramp. A copy with VDDD up from the start ran to its end at slow (25.91 µA) but stopped at tt at 33.0 µs, so the deck keeps both supplies ramping (Design failures, "Supply deck over a whole refresh"). supply_run_time is open because the supply deck takes about 15 minutes of one core at each corner and CI took 34 min 18 s against its 30 minutes. The planted fault cm_cap_decimal is no longer caught (see Results) and stays in as a listed miss. The trip deck now exceeds the 40 s ceiling of a whole-circuit run (whole_run_time, see below). The DC offset deck and the trip deck disagree by 21.3 µV against the 20 µV of the method check at −8 mV (offset_dc_trip_agreement, Offset range).
 
 ## Simulation cost
 
@@ -98,7 +112,7 @@ Each whole-circuit run is one ngspice process, and about half of its CPU time is
 | trip (144.5 µs) | 45.5 s | 53.8 s | 65.7 s |
 | delay (43 µs) | 15.2 s | 14.8 s | 17.8 s |
 
-The trip deck exceeds the 40 s ceiling of a whole-circuit run at every corner, which is open in signoff/pending (whole_run_time). The resized A1 costs about 15% more per iteration than the first landing's, whose trip deck took 36.5 s at tt. A 40 ns step ceiling brought it to 39 to 40 s, but stopped one of the 180 trip_error runs with "timestep too small" in each of two CI runs, so the deck keeps its 20 ns step (Design failures, "Trip deck over the 40 s ceiling after A1's resizing"). CI as a whole took 21 min on eight cores.
+The supply deck (88 µs, sequencer as kit cells) took 878 s at tt and 898 s at fast in the CI run of commit 432993f, with eight runs side by side, and stopped after 33 s at slow. The tt run with half the step took 1,495 s of one core. The trip deck exceeds the 40 s ceiling of a whole-circuit run at every corner, which is open in signoff/pending (whole_run_time). The resized A1 costs about 15% more per iteration than the first landing's, whose trip deck took 36.5 s at tt. A 40 ns step ceiling brought it to 39 to 40 s, but stopped one of the 180 trip_error runs with "timestep too small" in each of two CI runs, so the deck keeps its 20 ns step (Design failures, "Trip deck over the 40 s ceiling after A1's resizing"). CI as a whole took 21 min on eight cores before the supply deck ran to its end, and 34 min 18 s with it.
 
 The model bench runs the same trip deck with the series offset, four short block runs and the model, about 100 s of wall time for each corner when the three corners ran side by side. The OpenROAD flow takes about a minute on two cores, and `make test` runs it twice, once to build the sequencer's transistor netlist and once as the flow bench. Every whole-circuit run took about 100 s as first landed, because the sequencer's XSPICE co-simulation makes ngspice cut trtol from 7 to 1, and gear integration with reltol 1e-4 was set on top. The configuration now sets `xtrtol=7` with the default tolerances (Design failures, "Whole-circuit runs were four times too slow").
 
