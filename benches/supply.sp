@@ -42,8 +42,9 @@ VSTEP step 0 PWL(0 0 2n 0 2.5n 1m 3n 0 3.5n 1m 4n 0 4.5n 1m 5n 0
 + 500n 0 r=0)
 RSTEP step 0 1meg
 
-* KLU and a 1 Tohm shunt on every node carried the routed cells through
-* whole refreshes at every corner, where the default solver stopped.
+* KLU and a 1 Tohm shunt on every node carried the routed cells alone
+* through whole refreshes at every corner, where the default solver stopped.
+* The whole deck still stops at slow in the supply ramp.
 .option klu rshunt=1e12
 
 .control

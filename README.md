@@ -83,7 +83,7 @@ With one device group mismatched at a time (schematic, slow, vcm 0.3 V, 100 samp
 
 ## Supply current
 
-The supply bench runs the whole circuit with the extracted core, the other analog blocks as schematics and the routed sequencer as its 125 kit cells, each routed net loaded with its capacitance from the flow's SPEF. Kit buffers on a supply of their own drive CLK, RST_N and REFRESH. The bench takes the mean VDDA and VDDD currents over exactly one 64 µs refresh from the first opening of S1 after reset, and fails unless S1 opens again 64 µs later. Every figure is from transistors, none from Liberty. The settings that carry the cells through a refresh (KLU, a 1 Tohm node shunt, and breakpoints every 0.5 ns from 2 ns to 8 ns into each clock edge) are described in Design failures, "Supply deck over a whole refresh". Halving the step moved the VDDD current by 2.8% at tt.
+The supply bench runs the whole circuit with the extracted core, the other analog blocks as schematics and the routed sequencer as its 125 kit cells, each routed net loaded with its capacitance from the flow's SPEF. Kit buffers on a supply of their own drive CLK, RST_N and REFRESH. The bench takes the mean VDDA and VDDD currents over exactly one 64 µs refresh from the first opening of S1 after reset, and fails unless S1 opens again 64 µs later. Every figure is from transistors, none from Liberty. The settings that carry the cells through a refresh (KLU, a 1 Tohm node shunt, and breakpoints every 0.5 ns from 2 ns to 8 ns into each clock edge) are described in Design failures, "Supply deck over a whole refresh". Halving the step moved the VDDD current by 2.8% at tt, in a run made by hand on the deck with the former rhigh bias. The bench checks that the sequencer runs its refresh, but nothing in it checks that the analog part is biased, so a dead bias would read as a low current and pass.
 
 | corner | VDDA | VDDD | sum | run |
 |---|---|---|---|---|
