@@ -2,6 +2,8 @@
 
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := kiezo_bias kiezo_input_amp kiezo_aux_amp kiezo_comparator kiezo_tgate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -26,7 +28,9 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 # sequencer for d_cosim, and as kit cells from the routed flow
-rtl: build/rtl/kiezo_sequencer.vvp build/flow/kiezo_sequencer_cells.spice
+RTL_COSIM := build/rtl/kiezo_sequencer.vvp
+
+rtl: $(RTL_COSIM) build/flow/kiezo_sequencer_cells.spice
 
 build/rtl/kiezo_sequencer.vvp: rtl/kiezo_sequencer.sv scripts/build_rtl.sh
 	bash scripts/build_rtl.sh
@@ -35,7 +39,8 @@ build/flow/kiezo_sequencer_cells.spice: rtl/kiezo_sequencer.sv $(wildcard flow/*
 	bash flow/run.sh
 
 # whole circuit at typical, then at every corner
-sim: all layout
+# The main deck runs the sequencer as RTL, so sim skips the routed flow.
+sim: netlists $(RTL_COSIM) layout
 	signoff sim $(CONFIG) main --corner tt
 
 corners: all layout

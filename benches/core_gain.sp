@@ -1,14 +1,12 @@
 kiezo core_gain: input amplifier gain through the drawn core
 .param vcm=0.15
 
-* bias from kiezo_bias's operating point at tt (its schematic, 1.2 V, 27 C),
-* the PMOS gates held below VDDA so that they follow the supply
+* bias from kiezo_bias at the run's corner
+* Its schematic is read here, because this configuration lists the drawn
+* core alone.
+.include $ROOT/build/xschem/kiezo_bias.spice
 VDDA vdda 0 {vdd}
-VVBP vdda vbp 0.4363
-VVBPC vdda vbpc 0.8570
-VVBN vbn 0 0.2843
-VVBNC vbnc 0 0.3298
-VVCMO vcmo 0 0.3523
+XBIAS vdda 0 vbp vbpc vbn vbnc vcmo kiezo_bias
 
 * core, S1 open
 VS1 s1 0 0
@@ -31,9 +29,13 @@ LHP outp holdp 1e15
 LHN outn holdn 1e15
 
 .control
-save v(outp) v(outn) v(inp) v(inn)
+save v(outp) v(outn) v(inp) v(inn) v(vdda) v(vbp) v(vcmo)
 op
-echo "outputs at $&v(outp) and $&v(outn)"
+let unit_vsg = v(vdda) - v(vbp)
+echo "outputs at $&v(outp) and $&v(outn), VCMO $&v(vcmo), unit VSG $&unit_vsg"
+if unit_vsg < 0.25 or unit_vsg > 0.7
+  echo "Error: bias unit VSG $&unit_vsg V, the bias is not running"
+end
 ac dec 10 1 1g
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let gain_db = db(gain)
