@@ -21,7 +21,8 @@ module kiezo_model (
     // The defaults are round figures for the sequencer's testbench. The
     // model bench replaces every one from its block runs, through a file
     // named by +kiezo_params=FILE.
-    real a1_gain       = 5000.0;    // A1 DC gain, comparison load
+    real a1_gain       = 5000.0;    // A1 DC gain, comparison load, clamp on
+    real a1_gain_sample = 5000.0;   // A1 DC gain while it samples, clamp off
     real a1_tau        = 20.0e-6;   // A1 single pole, a1_gain / (2 pi unity)
     real out_low       = -0.6;      // A1 differential output limits
     real out_high      = 0.6;
@@ -48,6 +49,7 @@ module kiezo_model (
             count = $fscanf(file, "%s %f\n", name, value);
             if (count == 2) begin
                 if (name == "a1_gain") a1_gain = value;
+                else if (name == "a1_gain_sample") a1_gain_sample = value;
                 else if (name == "a1_tau") a1_tau = value;
                 else if (name == "out_low") out_low = value;
                 else if (name == "out_high") out_high = value;
@@ -93,7 +95,7 @@ module kiezo_model (
 
     initial begin
         if ($value$plusargs("kiezo_params=%s", path)) read_parameters(path);
-        if (a1_gain <= 0.0 || a1_tau <= 0.0 || loop_tau <= 0.0 || gm_ratio <= 0.0 || step <= 0.0)
+        if (a1_gain <= 0.0 || a1_gain_sample <= 0.0 || a1_tau <= 0.0 || loop_tau <= 0.0 || gm_ratio <= 0.0 || step <= 0.0)
             $fatal(1, "kiezo_model: gain, poles, gm ratio and step must be positive");
         if (!(out_low < 0.0 && out_high > 0.0 && comp_down < comp_up))
             $fatal(1, "kiezo_model: output limits or comparator thresholds out of order");
@@ -113,8 +115,9 @@ module kiezo_model (
     endfunction
 
     // Integrate one step
-    // While S1 samples, A1 drives the hold capacitors and the loop settles
-    // to A1 vos1 / (1 + A1 gm2/gm1). Once S1 opens, A1 runs open loop into
+    // While S1 samples, A1 drives the hold capacitors with its clamp off
+    // and the loop settles to As vos1 / (1 + As gm2/gm1), As being A1's
+    // gain in that state. Once S1 opens, A1 runs open loop into
     // the comparator with its own pole, and the hold difference only takes
     // the injection step and drifts. Each update is the exact step response
     // of one pole, so it is stable for any step.
@@ -128,7 +131,7 @@ module kiezo_model (
         s1_last = s1;
 
         if (s1) begin
-            target = a1_gain * (input_diff + vos1) / (1.0 + a1_gain * gm_ratio);
+            target = a1_gain_sample * (input_diff + vos1) / (1.0 + a1_gain_sample * gm_ratio);
             out_state = clip(target + (out_state - target) * loop_decay);
             hold = out_state;
         end else begin

@@ -40,7 +40,12 @@ BLOCKS = {
     "sample": ("model/sample_phase.sp", ("hold_zero_v", "hold_open_v", "droop_rate_v_per_s",
                                          "out_low_v", "out_high_v", "hold_offset_v")),
     "comparator": ("benches/comparator.sp", ("hyst_up_mv", "hyst_dn_mv", "delay_ns")),
+    "store": ("benches/offset_dc.sp", ("stored_mv", "residual_uv")),
 }
+
+# The DC store, hold and servo deck runs with the series offset, and gives
+# A1's gain while it samples as the stored correction over the residual.
+STORE_PARAMETERS = ".param vcm=0.15 offset=0"
 TRIP_DECK = "benches/trip.sp"
 
 # The model's testbench repeats these parts of the trip deck: its ramps, its
@@ -111,17 +116,38 @@ def loop_tau(times, values, start, final):
     raise ModelError("the hold never came within 1/e of its final value")
 
 
-def parameters(compare, noise, sample, comparator, tau, offset):
+def sample_gain(store):
+    """A1's gain while it samples: the stored correction over the residual it leaves."""
+    stored, residual = store["stored_mv"] * 1e-3, store["residual_uv"] * 1e-6
+    if stored <= 0:
+        raise ModelError(f"DC store of {stored:g} V for a positive series offset: the loop is not negative")
+    if residual >= 0:
+        raise ModelError(f"residual of {residual:g} V does not oppose the positive series offset")
+    gain = stored / -residual
+    if gain <= 1:
+        raise ModelError(f"A1 gain of {gain:g} while it samples does not amplify")
+    return gain
+
+
+def set_store_offset(body, offset):
+    """The DC store deck with the series offset in place of its zero default."""
+    if body.count(STORE_PARAMETERS) != 1:
+        raise ModelError(f"the DC store deck no longer holds '{STORE_PARAMETERS}' exactly once")
+    return body.replace(STORE_PARAMETERS, f".param vcm=0.15 offset={offset:.6e}")
+
+
+def parameters(compare, noise, sample, comparator, store, tau, offset):
     """Model parameters from the block runs, with the bench's series offset added to Vos1."""
     gain = 10 ** (compare["a1_db"] / 20)
     if gain <= 1:
         raise ModelError(f"A1 gain of {compare['a1_db']:g} dB does not amplify")
     if compare["unity_hz"] <= 0:
         raise ModelError(f"A1 unity frequency of {compare['unity_hz']:g} Hz")
+    gain_sample = sample_gain(store)
     stored = sample["hold_offset_v"] - sample["hold_zero_v"]
     if stored <= 0:
         raise ModelError(f"hold moved {stored:g} V for a positive series offset: the loop is not negative")
-    ratio = SERIES_OFFSET / stored - 1 / gain
+    ratio = SERIES_OFFSET / stored - 1 / gain_sample
     if ratio <= 0:
         raise ModelError(f"gm2/gm1 of {ratio:g}")
     if not sample["out_low_v"] < 0 < sample["out_high_v"]:
@@ -135,12 +161,13 @@ def parameters(compare, noise, sample, comparator, tau, offset):
         raise ModelError(f"loop time constant of {tau:g} s")
     return {
         "a1_gain": gain,
+        "a1_gain_sample": gain_sample,
         "a1_tau": gain / (2 * math.pi * compare["unity_hz"]),
         "out_low": sample["out_low_v"],
         "out_high": sample["out_high_v"],
         "loop_tau": tau,
         "gm_ratio": ratio,
-        "vos1": sample["hold_zero_v"] * (1 + ratio * gain) / gain + offset,
+        "vos1": sample["hold_zero_v"] * (1 + ratio * gain_sample) / gain_sample + offset,
         "injection": sample["hold_open_v"] - sample["hold_offset_v"],
         "droop_rate": sample["droop_rate_v_per_s"],
         "comp_up": up,
@@ -153,9 +180,9 @@ def parameters(compare, noise, sample, comparator, tau, offset):
 
 def expected_trip(values):
     """Noiseless static trip point of the model just after S1 opens, against the threshold."""
-    gain, ratio = values["a1_gain"], values["gm_ratio"]
+    gain, ratio = values["a1_gain_sample"], values["gm_ratio"]
     stored = gain * values["vos1"] / (1 + gain * ratio) + values["injection"]
-    return values["comp_up"] / gain - (values["vos1"] - ratio * stored)
+    return values["comp_up"] / values["a1_gain"] - (values["vos1"] - ratio * stored)
 
 
 def ramp_plan(values):
@@ -231,7 +258,8 @@ def main():
         decks = {}
         for name, (template, _) in BLOCKS.items():
             with open(template) as handle:
-                decks[name] = render(handle.read(), header, netlist, root)
+                edit = (lambda body: set_store_offset(body, SERIES_OFFSET)) if name == "store" else None
+                decks[name] = render(handle.read(), header, netlist, root, edit)
         with open(TRIP_DECK) as handle:
             trip_text = handle.read()
         check_trip_stimulus(trip_text)
@@ -252,7 +280,7 @@ def main():
         times, (trace,) = measure.read_wave(os.path.join(folder, "sample", "settle.dat"))
         tau = loop_tau(times, trace, OFFSET_SAMPLE_START, blocks["sample"]["hold_offset_v"])
         values = parameters(blocks["compare"], blocks["noise"], blocks["sample"], blocks["comparator"],
-                            tau, SERIES_OFFSET)
+                            blocks["store"], tau, SERIES_OFFSET)
 
         # compile the model with the sequencer's RTL
         model_folder = os.path.join(folder, "model")
@@ -296,6 +324,7 @@ def main():
     gain = values["a1_gain"]
     ratio = values["gm_ratio"]
     print(f"a1_db = {20 * math.log10(gain):.3f}")
+    print(f"a1_sample_db = {20 * math.log10(values['a1_gain_sample']):.3f}")
     print(f"a1_pole_hz = {1 / (2 * math.pi * values['a1_tau']):.1f}")
     print(f"out_limit_v = {min(-values['out_low'], values['out_high']):.4f}")
     print(f"loop_tau_us = {values['loop_tau'] * 1e6:.4f}")

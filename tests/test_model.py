@@ -22,6 +22,11 @@ def blocks(gain_db=74.0, unity=40e6, hold_zero=2e-3, hold_offset=0.129, hold_ope
     return compare, noise, sample, comparator
 
 
+def store(gain=5000.0, stored=0.1244):
+    """A DC store whose residual is the stored correction over A1's gain while it samples."""
+    return {"stored_mv": stored * 1e3, "residual_uv": -stored / gain * 1e6}
+
+
 class Parameters(unittest.TestCase):
 
     def test_known_loop(self):
@@ -32,7 +37,8 @@ class Parameters(unittest.TestCase):
         compare, noise, sample, comparator = blocks(gain_db=20 * math.log10(gain), hold_zero=hold_zero,
                                                     hold_offset=hold_zero + stored,
                                                     hold_open=hold_zero + stored - 250e-6)
-        values = bench.parameters(compare, noise, sample, comparator, 0.6e-6, 5e-3)
+        values = bench.parameters(compare, noise, sample, comparator, store(gain, stored), 0.6e-6, 5e-3)
+        self.assertAlmostEqual(values["a1_gain_sample"], gain, places=6)
         self.assertAlmostEqual(values["gm_ratio"], ratio, places=9)
         self.assertAlmostEqual(values["vos1"], 1e-3 + 5e-3, places=9)
         self.assertAlmostEqual(values["injection"], -250e-6, places=12)
@@ -44,9 +50,9 @@ class Parameters(unittest.TestCase):
 
     def test_negative_offset_sign_kept(self):
         compare, noise, sample, comparator = blocks(hold_zero=-2e-3, hold_offset=0.125)
-        low = bench.parameters(compare, noise, sample, comparator, 0.6e-6, 5e-3)["vos1"]
+        low = bench.parameters(compare, noise, sample, comparator, store(), 0.6e-6, 5e-3)["vos1"]
         compare, noise, sample, comparator = blocks(hold_zero=2e-3, hold_offset=0.129)
-        high = bench.parameters(compare, noise, sample, comparator, 0.6e-6, 5e-3)["vos1"]
+        high = bench.parameters(compare, noise, sample, comparator, store(), 0.6e-6, 5e-3)["vos1"]
         self.assertLess(low, 5e-3)
         self.assertGreater(high, 5e-3)
         self.assertAlmostEqual(high - 5e-3, 5e-3 - low, places=12)
@@ -54,20 +60,48 @@ class Parameters(unittest.TestCase):
     def test_positive_feedback_refused(self):
         compare, noise, sample, comparator = blocks(hold_offset=-0.129)
         with self.assertRaises(bench.ModelError):
-            bench.parameters(compare, noise, sample, comparator, 0.6e-6, 5e-3)
+            bench.parameters(compare, noise, sample, comparator, store(), 0.6e-6, 5e-3)
 
     def test_low_gain_kept_and_no_gain_refused(self):
         compare, noise, sample, comparator = blocks(gain_db=18.0, hold_zero=0.0, hold_offset=0.03)
-        values = bench.parameters(compare, noise, sample, comparator, 0.6e-6, 5e-3)
+        values = bench.parameters(compare, noise, sample, comparator, store(), 0.6e-6, 5e-3)
         self.assertAlmostEqual(values["a1_gain"], 10 ** 0.9, places=9)
         compare, noise, sample, comparator = blocks(gain_db=-3.0)
         with self.assertRaises(bench.ModelError):
-            bench.parameters(compare, noise, sample, comparator, 0.6e-6, 5e-3)
+            bench.parameters(compare, noise, sample, comparator, store(), 0.6e-6, 5e-3)
+
+    def test_sampling_gain_apart_from_comparison(self):
+        # A1 samples at 2000 and compares at 900: gm2/gm1 and Vos1 follow the sampling gain
+        sampling, ratio = 2000.0, 0.14
+        stored = sampling * 5e-3 / (1 + sampling * ratio)
+        compare, noise, sample, comparator = blocks(gain_db=20 * math.log10(900.0), hold_zero=0.0,
+                                                    hold_offset=stored, hold_open=stored)
+        values = bench.parameters(compare, noise, sample, comparator, store(sampling, stored), 0.6e-6, 5e-3)
+        self.assertAlmostEqual(values["a1_gain"], 900.0, places=6)
+        self.assertAlmostEqual(values["a1_gain_sample"], sampling, places=6)
+        self.assertAlmostEqual(values["gm_ratio"], ratio, places=9)
+        self.assertAlmostEqual(bench.expected_trip(values), 11e-3 / 900.0 - 5e-3 / (1 + sampling * ratio),
+                               places=12)
+
+    def test_store_refused(self):
+        compare, noise, sample, comparator = blocks()
+        for bad in ({"stored_mv": -124.4, "residual_uv": -24.9}, {"stored_mv": 124.4, "residual_uv": 24.9},
+                    {"stored_mv": 1e-3, "residual_uv": -24.9}):
+            with self.assertRaises(bench.ModelError):
+                bench.parameters(compare, noise, sample, comparator, bad, 0.6e-6, 5e-3)
+
+    def test_store_offset_set_once(self):
+        self.assertIn(".param vcm=0.15 offset=5.000000e-03",
+                      bench.set_store_offset("x\n.param vcm=0.15 offset=0\n.end\n", 5e-3))
+        with self.assertRaises(bench.ModelError):
+            bench.set_store_offset("x\n.param vcm=0.15\n.end\n", 5e-3)
+        with open(os.path.join(HERE, "..", "benches", "offset_dc.sp")) as handle:
+            bench.set_store_offset(handle.read(), 5e-3)
 
     def test_thresholds_out_of_order_refused(self):
         compare, noise, sample, comparator = blocks(up=-11.0, down=11.0)
         with self.assertRaises(bench.ModelError):
-            bench.parameters(compare, noise, sample, comparator, 0.6e-6, 5e-3)
+            bench.parameters(compare, noise, sample, comparator, store(), 0.6e-6, 5e-3)
 
 
 class ExpectedTrip(unittest.TestCase):
@@ -75,7 +109,8 @@ class ExpectedTrip(unittest.TestCase):
     def test_known_residual(self):
         # 1 mV over 1 + 5000 * 0.04 leaves 4.975 uV, and 250 uV injected
         # on the hold moves the trip by 0.04 * 250 uV the other way
-        values = {"a1_gain": 5000.0, "gm_ratio": 0.04, "vos1": 1e-3, "injection": 250e-6, "comp_up": 10e-3}
+        values = {"a1_gain": 5000.0, "a1_gain_sample": 5000.0, "gm_ratio": 0.04, "vos1": 1e-3, "injection": 250e-6,
+                  "comp_up": 10e-3}
         expected = 10e-3 / 5000 - (1e-3 / 201 - 0.04 * 250e-6)
         self.assertAlmostEqual(bench.expected_trip(values), expected, places=12)
         values["vos1"] = -1e-3
@@ -86,7 +121,7 @@ class RampPlan(unittest.TestCase):
 
     def test_crossing_time(self):
         # A1 = 10 puts the 20 mV hysteresis band at 2 mV on the input
-        values = {"a1_gain": 10.0, "gm_ratio": 0.04, "vos1": 0.0, "injection": 0.0,
+        values = {"a1_gain": 10.0, "a1_gain_sample": 10.0, "gm_ratio": 0.04, "vos1": 0.0, "injection": 0.0,
                   "comp_up": 10e-3, "comp_down": -10e-3}
         start, delay = bench.ramp_plan(values)
         self.assertAlmostEqual(start, 1e-3 - 4e-3, places=12)
@@ -94,7 +129,7 @@ class RampPlan(unittest.TestCase):
         self.assertAlmostEqual(start + 200.0 * (51e-6 - delay), bench.expected_trip(values), places=12)
 
     def test_too_wide_refused(self):
-        values = {"a1_gain": 1.5, "gm_ratio": 0.04, "vos1": 0.0, "injection": 0.0,
+        values = {"a1_gain": 1.5, "a1_gain_sample": 1.5, "gm_ratio": 0.04, "vos1": 0.0, "injection": 0.0,
                   "comp_up": 10e-3, "comp_down": -10e-3}
         with self.assertRaises(bench.ModelError):
             bench.ramp_plan(values)
