@@ -15,8 +15,8 @@ CROSSING_BENCHES := startup preamp azloop autozero droop comparator tgate
 
 all: netlists rtl
 
-# leaf netlists from the schematics
-netlists: $(NETLISTS)
+# leaf netlists from the schematics, and the booster bench's cut copy of A1
+netlists: $(NETLISTS) build/bench/booster_open.spice
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -24,6 +24,10 @@ build/xschem/%.spice: xschem/%.sch
 	@cd build/xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/xschem $(CURDIR)/$< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+build/bench/booster_open.spice: scripts/booster_open.awk build/xschem/kiezo_input_amp.spice netlist/kiezo_core.spice
+	@mkdir -p build/bench
+	awk -f scripts/booster_open.awk build/xschem/kiezo_input_amp.spice netlist/kiezo_core.spice > $@
 
 # sequencer for d_cosim, and as kit cells from the routed flow
 rtl: build/rtl/kiezo_sequencer.vvp build/flow/kiezo_sequencer_cells.spice
