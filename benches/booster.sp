@@ -88,8 +88,18 @@ op
 if v(cut_p) <> 1 or v(cut_n) <> 1 or v(cut_core) <> 1
   echo "Error: the cut netlist has $&v(cut_p) cuts on P, $&v(cut_n) on N and $&v(cut_core) in the core, not one each"
 end
-echo "P cut: OUTP $&v(xrp.outp), FP $&v(xrp.xcore.fp), GP $&v(xrp.xcore.xa1.gp)"
-echo "N cut: OUTN $&v(xrn.outn), FN $&v(xrn.xcore.fn), GN $&v(xrn.xcore.xa1.gn)"
+echo "P cut: OUTP $&v(xrp.outp), FP $&v(xrp.xcore.fp), GP $&v(xrp.xcore.xa1.gp), VFREF $&v(xrp.xcore.xa1.vfref)"
+echo "N cut: OUTN $&v(xrn.outn), FN $&v(xrn.xcore.fn), GN $&v(xrn.xcore.xa1.gn), VFREF $&v(xrn.xcore.xa1.vfref)"
+
+* A working booster holds its folded node on VFREF, and a false operating
+* point from the transient fallback would not.
+let fold_p_mv = 1e3 * (v(xrp.xcore.fp) - v(xrp.xcore.xa1.vfref))
+let fold_n_mv = 1e3 * (v(xrn.xcore.fn) - v(xrn.xcore.xa1.vfref))
+echo "fold_p_mv = $&fold_p_mv"
+echo "fold_n_mv = $&fold_n_mv"
+if abs(fold_p_mv) > 20 or abs(fold_n_mv) > 20
+  echo "Error: FP or FN is more than 20 mV from VFREF"
+end
 
 save xrp.xcore.xa1.gp xrp.xcore.xa1.gpc xrp.xcore.fp xrn.xcore.xa1.gn xrn.xcore.xa1.gnc xrn.xcore.fn
 ac dec 40 1 1e11
