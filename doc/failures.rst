@@ -722,3 +722,25 @@ converged through gmin stepping with SNS near 42 V and printed a Vos1 of
 the input switch's model gives A1 a false balance. The servo is now limited
 to 100 mV about REF, and the two samples gave 1.757 mV and −0.116 mV, while a
 sound sample moved by less than 0.1 nV.
+
+Booster loops at 60 degrees in sampling
+---------------------------------------
+
+The booster bench, which cuts each of A1's booster loops at its cascode's
+gate, read 59.8° of phase margin in sampling at slow, vcm 0.3 V, and 60.0°
+at tt, against the 60° of booster_stability (commit a04d17f). The loops
+crossed over at 14 to 16 MHz, with only the cascode's gate, the booster's
+drains and the clamp on GP and GN. A 6.3 µm square cap_cmim, about 60 fF,
+from each of GP and GN to VSSA lowers the pole on the booster output. The
+crossovers fell to 9 to 11 MHz and the worst margin rose to 71.0° (tt,
+sampling), while a1_gain, autozero_time, prop_delay, the offset loop and the
+common-mode loop moved by less than their last digit or improved.
+
+A first version of the bench loaded the booster output with a plain copy of
+the cascode, its source and drain following FP and OUTP, and read 42.7° at
+tt in sampling. In the cut FP follows the drive rather than the gate, so the
+copy's gate-source capacitance was doubled where the closed loop bootstraps
+it. The bench now draws the gate current of a twin, which is the closed loop
+forced at GP, from the booster output. Middlebrook's double injection at the
+same cut, run by hand on the deck that signoff wrote, agreed within 0.5°:
+60.3° against 60.0° at tt and 60.1° against 59.8° at slow, in sampling.

@@ -4,7 +4,8 @@ Core layout
 kiezo_core is drawn by one Magic Tcl script, layout/kiezo_core.tcl, from the
 kit's device generators. It holds the input amplifier A1, the auxiliary
 amplifier A2, the six S1 T-switches, the output clamp, the two 2 pF hold
-capacitors and A1's two common-mode compensation capacitors. The estimated
+capacitors, A1's two common-mode compensation capacitors and its two booster
+compensation capacitors. The estimated
 wire loads of the schematic are not drawn, since the extracted wiring takes
 their place.
 
@@ -51,7 +52,8 @@ you find:
        M70 on the axis and eight in D2
      - substrate
    * - E
-     - NMOS cascodes M23 and M24, clamps M44 and M45
+     - NMOS cascodes M23 and M24, clamps M44 and M45, and the booster
+       compensation capacitors C8 and C9 at the outer ends
      - substrate
    * - F
      - the output clamp diodes XMCP and XMCN either side of the axis, the
@@ -126,7 +128,10 @@ onto the hold node. Both switch phases rise on both sides of the axis, so
 that the two hold nodes see the same clock coupling. No output track crosses
 a hold riser in row F. The compensation capacitors are centred on row TN,
 well above the hold capacitors, because lower down their top plates couple
-the outputs onto the hold capacitors' top plates.
+the outputs onto the hold capacitors' top plates. The booster compensation
+capacitors C8 and C9 are centred on row E, level with the cascodes, where
+their top plates reach the GP and GN risers 22 µm from the axis and their
+bottom plates the VSSA rails.
 
 The extraction by ``signoff extract signoff/kiezo_core.toml kiezo_core``
 gives the hold nodes these couplings.

@@ -506,6 +506,12 @@ set compside 6.3
 place XA1_XC6 cap_cmim [expr {-$compx}] $compy [list w $compside l $compside]
 place XA1_XC7 cap_cmim $compx $compy [list w $compside l $compside]
 
+# booster compensation, 6.3 um square cap_cmim (about 60 fF) from GP and GN
+# to VSSA, above the cascode row where the GP and GN risers pass
+set boosty [rowy E centre]
+place XA1_XC8 cap_cmim [expr {-$compx}] $boosty [list w $compside l $compside]
+place XA1_XC9 cap_cmim $compx $boosty [list w $compside l $compside]
+
 # hold capacitors, 2 pF each, and A2's degeneration resistor between them
 # 36.4 um square cap_cmim for 2 pF, top plate on the hold node
 set captop [expr {$cursor - 1.0}]
@@ -540,21 +546,21 @@ proc topplate {x} {
 
 # Take a compensation capacitor's top plate to an island at x and its
 # bottom plate to the VSSA rail at the outer edge.
-proc compplates {side} {
-    global compx compy compside rails
-    set x [expr {23.3 * $side}]
+proc compplates {side y island} {
+    global compx compside rails
+    set x [expr {$island * $side}]
     set edge [expr {($compx - 1.0) * $side}]
-    rect m6 [expr {min($x, $edge) - 0.8}] [expr {$compy - 1.0}] [expr {max($x, $edge) + 0.8}] [expr {$compy + 1.0}]
-    rect m5 [expr {$x - 0.5}] [expr {$compy - 0.5}] [expr {$x + 0.5}] [expr {$compy + 0.5}]
-    rect via5 [expr {$x - 0.31}] [expr {$compy - 0.31}] [expr {$x + 0.31}] [expr {$compy + 0.31}]
-    rect via4 [expr {$x - 0.1}] [expr {$compy - 0.1}] [expr {$x + 0.1}] [expr {$compy + 0.1}]
-    rect m4 [expr {$x - 0.15}] [expr {$compy - 0.25}] [expr {$x + 0.15}] [expr {$compy + 0.25}]
+    rect m6 [expr {min($x, $edge) - 0.8}] [expr {$y - 1.0}] [expr {max($x, $edge) + 0.8}] [expr {$y + 1.0}]
+    rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     set rail [expr {$rails * $side}]
     set plate [expr {($compx + $compside / 2.0 - 0.4) * $side}]
-    rect m5 [expr {min($rail, $plate) - 0.5}] [expr {$compy - 1.0}] [expr {max($rail, $plate) + 0.5}] [expr {$compy + 1.0}]
-    foreach y [list [expr {$compy - 0.4}] [expr {$compy + 0.4}]] {
-        rect m4 [expr {$rail - 0.15}] [expr {$y - 0.25}] [expr {$rail + 0.15}] [expr {$y + 0.25}]
-        rect via4 [expr {$rail - 0.1}] [expr {$y - 0.1}] [expr {$rail + 0.1}] [expr {$y + 0.1}]
+    rect m5 [expr {min($rail, $plate) - 0.5}] [expr {$y - 1.0}] [expr {max($rail, $plate) + 0.5}] [expr {$y + 1.0}]
+    foreach tab [list [expr {$y - 0.4}] [expr {$y + 0.4}]] {
+        rect m4 [expr {$rail - 0.15}] [expr {$tab - 0.25}] [expr {$rail + 0.15}] [expr {$tab + 0.25}]
+        rect via4 [expr {$rail - 0.1}] [expr {$tab - 0.1}] [expr {$rail + 0.1}] [expr {$tab + 0.1}]
     }
 }
 
@@ -608,8 +614,10 @@ riser -16.5 {C1.g:INP C2.g:INP}
 riser 16.5 {C1.g:INN C2.g:INN}
 riser -23.3 [list TN:OUTP $compy]
 riser 23.3 [list TN:OUTN $compy]
-compplates -1
-compplates 1
+compplates -1 $compy 23.3
+compplates 1 $compy 23.3
+compplates -1 $boosty 22.0
+compplates 1 $boosty 22.0
 
 # Take both switch phases up on both sides, so that each hold node sees
 # the same clock coupling.

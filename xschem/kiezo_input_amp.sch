@@ -373,6 +373,13 @@ T {CM compensation, about 60 fF each, sets the common-mode crossover in blanking
 C {sg13g2_pr/cap_cmim.sym} 150 1350 0 0 {name=C7 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 1320 0 1 {name=l255 lab=OUTN}
 C {devices/lab_pin.sym} 150 1380 0 1 {name=l256 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 300 1350 0 0 {name=C8 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1320 0 1 {name=l267 lab=GP}
+C {devices/lab_pin.sym} 300 1380 0 1 {name=l268 lab=VSSA}
+T {booster compensation, about 60 fF each, lowers the pole on GP: without it the booster loops cross over at 14 to 16 MHz with as little as 59.8 deg in sampling at slow, with it at 9 to 11 MHz with 71 deg or more} 370 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 1350 0 0 {name=C9 model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 450 1320 0 1 {name=l269 lab=GN}
+C {devices/lab_pin.sym} 450 1380 0 1 {name=l270 lab=VSSA}
 T {estimated wire loads} -400 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 0 1570 0 1 {name=l257 lab=OUTP}
