@@ -733,8 +733,10 @@ crossed over at 14 to 16 MHz, with only the cascode's gate, the booster's
 drains and the clamp on GP and GN. A 6.3 µm square cap_cmim, about 60 fF,
 from each of GP and GN to VSSA lowers the pole on the booster output. The
 crossovers fell to 9 to 11 MHz and the worst margin rose to 71.0° (tt,
-sampling), while a1_gain, autozero_time, prop_delay, the offset loop and the
-common-mode loop moved by less than their last digit or improved.
+sampling). On the extracted core, a1_gain and core_a1_gain did not move,
+autozero_time fell by up to 40 ns and prop_delay rose by at most 3 ns (tt).
+On the schematic the offset loop kept its gain and lost at most 0.2° of
+margin, and the worst common-mode margin rose from 68.0° to 69.6°.
 
 A first version of the bench loaded the booster output with a plain copy of
 the cascode, its source and drain following FP and OUTP, and read 42.7° at
