@@ -41,9 +41,9 @@ GROUPS = {
     "a2_sources": {"kiezo_aux_amp": ["M1-M4"]},
     "a2_resistor": {"kiezo_aux_amp": ["R1-R4"]},
     # the rest of the circuit: bias, switches, comparator, hold capacitors,
-    # the kit's logic cells, and A1's output capacitors, whose mismatch only
-    # scales a capacitance and so moves nothing at DC
-    "rest": {"kiezo_input_amp": ["C6", "C7"], "*": ["*"]},
+    # the kit's logic cells, and A1's output and booster capacitors, whose
+    # mismatch only scales a capacitance and so moves nothing at DC
+    "rest": {"kiezo_input_amp": ["C6-C9"], "*": ["*"]},
 }
 EVERY_OTHER_CELL = "*"
 
