@@ -137,17 +137,17 @@ The crossings configuration lies outside signoff/, so the sign-off run in CI
 does not pick it up. It holds no rows and includes no limits file, so it sets
 the kind, the kit and the corners itself. Its benches, ``[library]`` and
 ``[spice]`` are the same as in signoff/kiezo.toml, and a unit test keeps them
-equal. The 45 runs took 4 min 42 s of wall time on two cores, with the
+equal. The 45 runs took 4 min 13 s of wall time on two cores, with the
 drawn core extracted.
 
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on commit 586a8fb.
-Benches that hold kiezo_core (startup, preamp, autozero, droop and main)
-simulate its extracted layout, and the other blocks are schematics. The azloop
-deck builds A1 and A2 from their schematics. A range appears where a deck
-prints a figure twice.
+Every figure below comes from one run of ``make crossings`` on commit 27bbf8c,
+with A1's booster capacitors and the rppd bias resistor. Benches that hold
+kiezo_core (startup, preamp, autozero, droop and main) simulate its extracted
+layout, and the other blocks are schematics. The azloop deck builds A1 and A2
+from their schematics. A range appears where a deck prints a figure twice.
 
 .. list-table::
    :header-rows: 1
@@ -164,90 +164,90 @@ prints a figure twice.
      - deck default
      - at most 10 us
      - 1.61
-     - 1.05
+     - 1.07
      - 0.85
-     - 1.49
-     - 0.95
+     - 1.57
+     - 0.97
    * - ``startup.unit_ua``
      - deck default
      - none
-     - 1.204
-     - 2.3882
-     - 1.3005
-     - 1.1071
-     - 1.3757
+     - 1.117
+     - 1.508
+     - 1.1424
+     - 0.9723
+     - 1.2762
    * - ``preamp.a1_db``
      - deck default
      - at least 40 dB
-     - 71.105
-     - 63.543
-     - 74.329
-     - 76.034
-     - 61.267
+     - 70.858 to 70.859
+     - 58.915
+     - 79.359
+     - 81.883
+     - 55.192
    * - ``preamp.unity_hz``
      - deck default
      - none
-     - 3.4539e+07
-     - 4.8113e+07
-     - 5.4376e+07
-     - 5.0185e+07
-     - 2.7977e+07
+     - 3.0801e+07
+     - 3.6024e+07
+     - 4.5925e+07
+     - 4.4114e+07
+     - 3.0821e+07
    * - ``azloop.loop_db``
      - deck default
      - at least 32 dB
-     - 43.696
-     - 36.02
-     - 45.766
-     - 49.214
-     - 32.428
+     - 56.353
+     - 50.167
+     - 64.047
+     - 66.2
+     - 42.629
    * - ``azloop.pm_deg``
      - deck default
      - at least 60 deg
-     - 89.865
-     - 89.52
-     - 89.939
-     - 89.477
-     - 90.628
+     - 88.372
+     - 87.195
+     - 88.613
+     - 87.084
+     - 88.848
    * - ``azloop.crossover_khz``
      - deck default
      - none
-     - 222.15
-     - 470.98
-     - 342.53
-     - 354.3
-     - 209.11
+     - 659.26
+     - 1198.3
+     - 1043.4
+     - 1011
+     - 669.59
    * - ``autozero.settle_us``
      - deck default
      - at most 5 us
-     - 2.5514
-     - 1.1225
-     - 1.9346
-     - 1.677
-     - 2.6198
+     - 0.7315
+     - 0.3305
+     - 0.5659
+     - 0.3481
+     - 0.875
    * - ``autozero.step_mv``
      - deck default
      - none
-     - 118.29
-     - 114.81
-     - 136.3
-     - 114.05
-     - 135.42
+     - 38.902
+     - 33.569
+     - 41.345
+     - 36.781
+     - 42.934
    * - ``droop.held_uv``
      - deck default
      - at most 150 uV
-     - 10.357
-     - 15.595
-     - 16.947
-     - 15.782
-     - 12.453
+     - 10.891
+     - 21.834
+     - 12.481
+     - 10.273
+     - 16.192
    * - ``droop.gm1_over_gm2``
      - deck default
      - none
-     - 23.56
-     - 22.635
-     - 27.025
-     - 22.684
-     - 26.902
+     - 7.805
+     - 6.71
+     - 8.245
+     - 7.379
+     - 8.572
    * - ``comparator.hyst_up_mv``
      - deck default
      - none
@@ -315,11 +315,11 @@ prints a figure twice.
    * - ``main.trip_mv``
      - vcm 0
      - 24.5 to 25.5 mV
-     - 25.168
-     - 25.083
-     - 25.106
-     - 25.126
-     - 25.121
+     - 25.138
+     - 25.068
+     - 25.12
+     - 25.167
+     - 25.068
    * - ``main.ready_us``
      - vcm 0
      - none
@@ -331,11 +331,11 @@ prints a figure twice.
    * - ``main.trip_mv``
      - vcm 0.3
      - 24.5 to 25.5 mV
+     - 25.136
+     - 25.067
+     - 25.118
      - 25.167
-     - 25.085
-     - 25.104
-     - 25.123
-     - 25.122
+     - 25.067
    * - ``main.ready_us``
      - vcm 0.3
      - none
@@ -346,17 +346,16 @@ prints a figure twice.
      - 25.008
 
 Every run finished, every measure found its value, and every figure with a
-limit meets it at every crossing. The whole circuit tripped at 25.083 mV to
-25.168 mV everywhere.
+limit meets it at every crossing. The whole circuit tripped at 25.067 mV to
+25.167 mV everywhere.
 
-The closest figure is the offset loop's DC gain (``azloop.loop_db``, row
-offset_loop_gain), 32.43 dB at fast_slow_rc against at least 32 dB, at the
-azloop deck's common mode of 0.15 V. The same crossing gives A1's lowest gain,
-61.27 dB. An earlier run, before A1's common-mode loop was compensated and
-before the azloop deck found its operating point by Newton, gave 31.72 dB
-there.
+The closest figures are the offset loop's DC gain (``azloop.loop_db``, row
+offset_loop_gain), 42.63 dB at fast_slow_rc against at least 32 dB, and A1's
+gain at the same crossing, 55.19 dB against at least 40 dB. Both sit at the
+deck's common mode of 0.15 V. The auto-zero time is at most 0.88 µs and the
+droop at most 21.8 µV.
 
-The figures without a limit spread widely. The bias unit current runs from
-1.1071 µA at slow_fast_rc to 2.3882 µA at fast_low, the comparator's
-hysteresis from 7.25 mV to 11.51 mV, and the T-switch on-resistance from
-1.94 kΩ to 6.92 kΩ.
+The figures without a limit spread less than before the rppd bias. The bias
+unit current runs from 0.97 µA at slow_fast_rc to 1.51 µA at fast_low, the
+comparator's hysteresis from 7.25 mV to 11.51 mV, and the T-switch
+on-resistance from 1.94 kΩ to 6.92 kΩ.
