@@ -26,10 +26,13 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 # sequencer for d_cosim, and as kit cells from the routed flow
-rtl: build/rtl/kiezo_sequencer.vvp build/flow/kiezo_sequencer_cells.spice
+rtl: build/rtl/kiezo_sequencer.vvp build/rtl/kiezo_sequencer_cosim.so build/flow/kiezo_sequencer_cells.spice
 
 build/rtl/kiezo_sequencer.vvp: rtl/kiezo_sequencer.sv scripts/build_rtl.sh
 	bash scripts/build_rtl.sh
+
+build/rtl/kiezo_sequencer_cosim.so: rtl/kiezo_sequencer.sv rtl/kiezo_sequencer_cosim.sv scripts/build_cosim.sh
+	bash scripts/build_cosim.sh
 
 build/flow/kiezo_sequencer_cells.spice: rtl/kiezo_sequencer.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/*.py)
 	bash flow/run.sh
