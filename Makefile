@@ -32,12 +32,15 @@ build/bench/booster_open.spice: scripts/booster_open.awk build/xschem/kiezo_inpu
 	awk -f scripts/booster_open.awk build/xschem/kiezo_input_amp.spice netlist/kiezo_core.spice > $@
 
 # sequencer for d_cosim, and as kit cells from the routed flow
-RTL_COSIM := build/rtl/kiezo_sequencer.vvp
+RTL_COSIM := build/rtl/kiezo_sequencer_cosim.so
 
-rtl: $(RTL_COSIM) build/flow/kiezo_sequencer_cells.spice
+rtl: build/rtl/kiezo_sequencer.vvp $(RTL_COSIM) build/flow/kiezo_sequencer_cells.spice
 
 build/rtl/kiezo_sequencer.vvp: rtl/kiezo_sequencer.sv scripts/build_rtl.sh
 	bash scripts/build_rtl.sh
+
+build/rtl/kiezo_sequencer_cosim.so: rtl/kiezo_sequencer.sv rtl/kiezo_sequencer_cosim.sv scripts/build_cosim.sh
+	bash scripts/build_cosim.sh
 
 build/flow/kiezo_sequencer_cells.spice: rtl/kiezo_sequencer.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh flow/*.py)
 	bash flow/run.sh

@@ -14,6 +14,12 @@ VREF reference_source 0 {vcm+25m}
 VSNS sense_source 0 PWL(0 {vcm+20m} 40u {vcm+20m} 40.005u {vcm+25m+overdrive})
 VHALF half 0 {vddd/2}
 
+* time points after the step
+* Breakpoints every 0.25 ns for 1 us after the step keep the time step short
+* while A1 recovers and TRIP rises, where the clock's edges no longer do.
+VMARK mark 0 PULSE(0 1m 40u 0.125n 0.125n 0 0.25n 4000)
+RMARK mark 0 1meg
+
 .control
 save v(trip) v(sense_source) v(zero) v(half) v(ready)
 tran 20n 43u uic
