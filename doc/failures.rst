@@ -695,6 +695,48 @@ Three changes were tried, and none is kept:
 The deck is back at its 20 ns step, and the run time stays open in
 signoff/pending.
 
+Whole-circuit runs spent half their time points on the clock's corners
+-----------------------------------------------------------------------
+
+The trip deck still took 37 s to 43 s of one core after A1's resizing, and
+the co-simulation was suspected. Hand runs of the trip deck (extracted core,
+vcm 0.3 V, sample 1) with ``rusage all`` showed otherwise. With the
+sequencer replaced by fixed phases and the clock kept, the runs took 2% to
+5% fewer iterations, and the device equations took 91% of the analysis
+time. The earlier reading that half of each run went on the co-simulation
+fits runs with two OpenMP threads, and is withdrawn. With the clock source
+removed as well, the iterations fell by half (36,503 to 17,151 at tt). Each
+corner of the PULSE source is a breakpoint, after which ngspice cuts its step
+to a tenth, so four corners a period cost about ten time points each.
+
+These changes were tried:
+
+* Verilator in place of Icarus inside d_cosim gave the same trip points
+  within 1 µV and the same sequencer edges after reset, and saved only
+  system time. It is kept, because the clock below needs it.
+* Bridge and d_cosim delays of 1 ps added 103 time points and were dropped.
+* A digital clock (d_osc) in place of the analog clock brought the trip deck
+  to about 23 s, but drops CLK's 50 Ω source, and was not kept.
+* The clock's edges are now a tanh of a sine, 5 ns from 10% to 90% and
+  centred where the PULSE edges were, still through 50 Ω. The source sets no
+  breakpoints. Under Icarus one run stopped with "time reversal" in the
+  Icarus shim at a clock edge, where ngspice rejected a step that the shim
+  had already taken. Verilator's shim ran the same deck through.
+
+With that clock the trip deck took 31.5 s, 33.4 s and 35.0 s of one core
+at tt, slow and fast (sample 1, vcm 0.3 V, three runs side by side), main
+14.5 s to 15.8 s and dvdt 26.3 s to 26.7 s. The zero-slope error of sample 1
+at fast moved from 26.1 µV to 22.9 µV, and main's trip points by 1 µV or
+less. All 30 samples at fast, vcm 0.3 V, ran through (−4.7 µV to +39.5 µV).
+
+Without the clock's breakpoints, the delay deck's step near TRIP's edge was
+set by the 20 ns ceiling alone, and prop_delay moved by up to 10 ns at slow.
+The delay deck now sets breakpoints every 0.25 ns for 1 µs after its input
+step. With breakpoints every 5 ns, 1 ns and 0.25 ns it read 0.293, 0.282 and
+0.289 µs at tt, 0.386, 0.389 and 0.385 µs at slow and 0.238, 0.239 and
+0.225 µs at fast (vcm 0), so the figure carries about 15 ns of numerical
+spread, against its 1 µs limit.
+
 DC offset deck settled on false operating points at tt
 ------------------------------------------------------
 
