@@ -719,9 +719,10 @@ These changes were tried:
   to about 23 s, but drops CLK's 50 Ω source, and was not kept.
 * The clock's edges are now a tanh of a sine, 5 ns from 10% to 90% and
   centred where the PULSE edges were, still through 50 Ω. The source sets no
-  breakpoints. Under Icarus one run stopped with "time reversal" in the
-  Icarus shim at a clock edge, where ngspice rejected a step that the shim
-  had already taken. Verilator's shim ran the same deck through.
+  breakpoints. Under Icarus a hand run at fast logged "Error: time
+  reversal" from the Icarus shim at a clock edge (82.007 µs), where ngspice
+  had rejected a step that the shim had already taken, and such a line voids
+  a run. Verilator's shim ran the same deck with no error.
 
 With that clock the trip deck took 31.5 s, 33.4 s and 35.0 s of one core
 at tt, slow and fast (sample 1, vcm 0.3 V, three runs side by side), main
