@@ -5,9 +5,10 @@ The plan was reviewed before any circuit was drawn, by reading and by hand
 calculation. Each finding below was worked through a concrete case, fixed in
 the plan, and is now held by the run named in the last column. A second set of
 cases was read against the plan later and is listed under R9, R10 to R13
-came from a review of the first whole-circuit runs, and R14 to R17 from a
+came from a review of the first whole-circuit runs, R14 to R17 from a
 transistor-level reading of the landed design with DC and transient runs on
-the extracted core.
+the extracted core, and R18 to R24 from a reading after the offset-range
+and supply work.
 
 .. list-table::
    :header-rows: 1
@@ -173,3 +174,63 @@ the extracted core.
      - supply bench at tt, slow and fast with the routed sequencer as kit
        cells (supply_current, and supply_current_corners, which holds the
        same 60 µA at every corner), and the startup bench (``unit_ua``).
+   * - R18. core_gain held A1's bias voltages at their tt values at every
+       corner, so at fast A1 ran at several times its real current and the
+       row on the drawn core alone could not see a wrong or dead bias.
+     - serious
+     - The deck reads kiezo_bias's schematic and takes its bias at the run's
+       corner, and fails unless the unit PMOS source-gate voltage lies
+       between 0.25 V and 0.7 V. core_a1_gain now reads 59.2 dB at fast,
+       as a1_gain does, and the README's clamp explanation of the gap is
+       withdrawn.
+     - core_a1_gain in signoff/kiezo_core.toml, every corner, vcm 0 and
+       0.3 V.
+   * - R19. Neither of A1's booster loops (FP to M42 and M60 to GP to M23,
+       and its twin on FN) had compensation or a shown margin. Cut at the
+       cascode's gate, the loop had 59.8° in sampling at slow.
+     - serious
+     - A 60 fF cap_cmim from GP and from GN to VSSA, drawn beside the
+       cascodes, lowers the booster's pole. The worst margin is now 71.0°
+       (tt, sampling).
+     - booster bench and booster_stability, a row of the project's own
+       (at least 60°, every corner, vcm 0 and 0.3 V, sampling and
+       comparison loads), on A1 cut from its schematic netlist.
+   * - R20. The supply bench passed with a dead bias, and its slow corner
+       stopped in the supply ramp under the settings that the routed cells
+       needed.
+     - serious
+     - SUPPLY_FIX
+     - supply bench at tt, slow and fast (supply_current,
+       supply_current_corners), and one run of a copy whose bias cannot
+       start (Supply current, README).
+   * - R21. The clamp's comment gave 0.3 V of held swing.
+     - minor
+     - The comment gives the swing measured on the extracted core, 0.57 V to
+       0.60 V with the output common mode 0.12 V to 0.15 V above VCMO.
+     - DC runs of the core with SNS 25 mV below REF, tt, slow and fast.
+   * - R22. The crossings, datasheet curves and trip tables predated the
+       present circuit, the stretch figure was given twice, and the static
+       trip check ran only at tt and slow.
+     - minor
+     - The records are rerun on the landed circuit or labelled with the
+       commit that made them, and the static check also runs at fast at the
+       worst trip_error sample of the CI run.
+     - ``make crossings``, ``make datasheet``, ``make trip-check`` (README,
+       Static trip check).
+   * - R23. model_agreement fell to 41.4 µV at fast. The model took A1's gain
+       from the comparison phase, with the clamp on, for the sampling phase
+       too, and read the injection and droop while A1 was clipped, where the
+       hold difference stands about 70 µV away from where it is at a trip.
+     - minor
+     - The model has A1's gain while it samples as a parameter of its own,
+       the stored correction over the residual from the DC store deck
+       (66.9 dB against 59.4 dB at fast), and the sample deck reads the hold
+       with SNS on REF. The match is 3.5, 3.4 and 9.0 µV at tt, slow and
+       fast.
+     - model_agreement, every corner.
+   * - R24. ``make sim`` ran the OpenROAD flow and failed without FLOW_HOME.
+     - minor
+     - sim builds only the netlists, the sequencer's co-simulation library
+       and the layout, and the Makefile gives PDK_ROOT and FLOW_HOME the
+       defaults that CI gives them.
+     - ``make sim`` on a clean clone with FLOW_HOME unset (README).
