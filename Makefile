@@ -11,7 +11,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := slow_hot,fast_low,fast_cold,slow_fast_rc,fast_slow_rc
 CROSSING_BENCHES := startup preamp azloop autozero droop comparator tgate
 
-.PHONY: all netlists rtl sim corners crossings mc mc-tail trip-check datasheet unit test layout lvs pex layout-png model flow clean
+.PHONY: all netlists rtl sim corners crossings mc mc-tail trip-check supply-whole datasheet unit test layout lvs pex layout-png model flow clean
 
 all: netlists rtl
 
@@ -84,6 +84,11 @@ trip-check: all layout
 	signoff sim -j 1 $(CONFIG) tripcheck --corner tt,slow --at vcm=0,0.3 --out build/run/tripcheck/static
 	signoff sim -j 2 $(CONFIG) trip --corner tt,slow --at vcm=0,0.3 --samples 0 --out build/run/tripcheck/trip
 	python3 scripts/trip_summary.py compare build/run/tripcheck/static build/run/tripcheck/trip --corners tt,slow --vcm 0,0.3
+
+# whole circuit with the sequencer as kit cells, against the two runs of the
+# supply bench; no row uses it, and each run takes about 15 minutes of one core
+supply-whole: all layout
+	signoff sim -j 2 $(CONFIG) supplywhole --corner tt,fast --out build/run/supplywhole
 
 # datasheet curves from nominal sweeps, and the characteristics table from a
 # signoff run's values (DATASHEET_VALUES, named in the footnotes by DATASHEET_RUN)

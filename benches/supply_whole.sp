@@ -1,4 +1,4 @@
-kiezo supply: mean current over one 64 us refresh, sequencer as routed kit cells
+kiezo supply, whole circuit: mean current over one 64 us refresh, sequencer as routed kit cells
 .param supply_ramp=1u sense_cm=0.15
 .include $ROOT/netlist/kiezo_analog.spice
 .include $ROOT/build/flow/kiezo_sequencer_cells.spice
