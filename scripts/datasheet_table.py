@@ -25,6 +25,7 @@ VIEWS = {
     "model": "model (parameters from the extracted core)",
     "supply": "extracted core, sequencer as kit cells",
     "azloop": "schematic",
+    "booster": "schematic",
     "cmfb": "schematic",
     "sequencer": "RTL",
     "flow": "routed netlist",
