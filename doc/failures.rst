@@ -144,7 +144,7 @@ header's ``xtrtol=7``.
    * - every logic input from a kit buffer on VDDD
      - 12 µs
      - 0.300 µs, ref
-   * - the same with gear
+   * - gear, supplies ramping over 1 µs
      - 12 µs
      - 0.350 µs, trip
    * - the same with ``reltol=1e-4``
@@ -347,6 +347,88 @@ supplies ramping) gave 1.605 µA on VDDD against 1.652 µA, 2.8% less, and
 50 ohm it gave 1.676 µA against 1.714 µA, 2.2% less. Both are within the 5%
 that the setting must hold. The 7% between gear and trapezoidal integration
 at fast (third setting above) is not covered by that check.
+
+Supply deck split into the analog part and the sequencer
+--------------------------------------------------------
+
+The whole supply deck stopped at slow at 0.451 µs in the supply ramp, and its
+sequencer cost about 15 minutes of one core at every corner. The supply bench
+now runs two decks side by side and adds their currents over the same
+refresh, each window taken from its own first opening of S1 after reset.
+
+The analog deck holds kiezo_analog with the sequencer's RTL in d_cosim, as
+the other whole-circuit decks do, and needs none of the cells' solver
+settings. Its VDDD feeds only the switch drivers, the comparator-reset
+drivers and the AND2. It reached its end at every corner in 27 s to 42 s of
+one core, including slow, where the bias starts as in the main deck.
+
+The sequencer deck holds the 125 routed cells with their SPEF capacitances,
+the inputs behind kit buffers on a supply of their own, and the loads that
+kiezo_analog puts on the outputs. Under the whole deck's settings
+(trapezoidal integration, KLU, a 1 Tohm shunt, breakpoints every 0.5 ns from
+2 ns to 8 ns into each edge) it stopped with "timestep too small", and
+every trapezoidal variant below stopped at one corner or another. Each run below was made by hand in
+ngspice 45 on the deck rendered with signoff's header for that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt
+     - slow
+     - fast
+   * - trapezoidal, supplies ramping over 1 µs
+     - 55.0 µs
+     - not run
+     - not run
+   * - gear, supplies ramping over 1 µs
+     - 0.31 µs, in the ramp
+     - not run
+     - not run
+   * - trapezoidal, supplies up from an operating point under reset
+     - end, 1.650 µA
+     - 5.25 µs
+     - end, 4.279 µA
+   * - the same with ``vntol=5e-5 abstol=1e-11``
+     - 75.0 µs
+     - end, 1.387 µA
+     - end, 4.279 µA
+   * - the same with ``trtol=1e6`` and a 100 ns step ceiling
+     - 15.5 µs
+     - 23.5 µs
+     - not run
+   * - gear, supplies up from an operating point, ``vntol=5e-5 abstol=1e-11``
+     - end, 1.568 µA
+     - end, 1.347 µA
+     - end, 3.963 µA
+
+Every stop under trapezoidal integration fell 2.7 ns to 3.8 ns into a clock
+edge. With every node saved, the last accepted point of the tt stop at
+75.0 µs had the clock input buffer's output starting to rise, and the next
+step of 0.22 ns could not be placed however it was cut. Over 3 µs to 13 µs at
+tt, 151 of 4,627 time points were rejected, all by the truncation error:
+with ``trtol=1e6`` none were rejected and with ``itl4=40`` the same 151 were.
+Newton did not fail at all there, so a stop comes from a single failed
+point from which no shorter step recovers. With the truncation error
+switched off and a 100 ns step between edges the deck stopped within 16 µs
+at tt and 24 µs at slow, and the mean current over 3 µs to 13 µs rose by
+4.4%.
+
+The sequencer deck keeps gear integration, which carried it through a whole
+refresh at every corner. Gear reads the logic current 5.0%, 2.9% and 7.4%
+lower than trapezoidal integration at tt, slow and fast. Halving the largest
+step to 10 ns, with breakpoints every 0.25 ns, moved it by 2.5% at tt and
+0.2% at fast, and moved the analog deck's current by less than 0.01% at
+both. Breakpoints every 1 ns instead of 0.5 ns cost the same over 3 µs to
+13 µs at tt (134 s against 135 s of one core), because gear then rejected
+more points, and read 1.6% less. The sequencer deck takes 854 s to 920 s of
+one core at each corner, so the supply bench still runs about 15 minutes,
+with the analog deck done in under a minute on a second core.
+
+``signoff sim signoff/kiezo.toml supply --corner tt,slow,fast`` then gave
+35.19, 25.87 and 56.92 µA. The whole deck gave 35.28 µA at tt and 57.23 µA
+at fast in the CI run of commit 432993f, so the split reads 0.25% and 0.55%
+less, nearly all of it the lower logic current under gear.
 
 CMFB bench stopped before it ran
 --------------------------------
