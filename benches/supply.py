@@ -151,10 +151,17 @@ def main():
                 os.remove(stale)
 
         # run both decks at once
+        spiceinit = os.path.join(os.path.dirname(folder), ".spiceinit")
         report(f"running {len(decks)} decks at once")
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
-            futures = {name: pool.submit(run_deck, os.path.join(folder, name), text)
-                       for name, text in decks.items()}
+            futures = {}
+            for name, text in decks.items():
+                run_folder = os.path.join(folder, name)
+                os.makedirs(run_folder, exist_ok=True)
+                if os.path.isfile(spiceinit):
+                    with open(spiceinit) as source, open(os.path.join(run_folder, ".spiceinit"), "w") as target:
+                        target.write(source.read())
+                futures[name] = pool.submit(run_deck, run_folder, text)
             failures = [f"{name}: {futures[name].exception()}" for name in decks
                         if futures[name].exception() is not None]
         if failures:
