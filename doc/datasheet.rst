@@ -238,8 +238,11 @@ The corners are the specification's:
 Each row below is a row of the sign-off configuration. Its view says what was
 simulated. For the extracted core, kiezo_core (A1, A2, S1 and the hold
 capacitors) comes from its capacitance-only extraction while the other analog
-blocks are schematics and the sequencer runs as RTL. The supply row runs the
-sequencer as kit cells. The azloop and cmfb rows build A1 and A2 from their
+blocks are schematics and the sequencer runs as RTL. The supply rows add the
+analog part with the RTL sequencer and the routed sequencer alone as kit
+cells, run side by side over the same refresh, so the supply current is
+given at tt, slow and fast (25.9 µA at slow, 35.2 µA at tt and 56.9 µA at
+fast). The azloop, cmfb and booster rows build A1 and A2 from their
 schematics, because they open a loop inside them. A row with no figure is
 still open, and the text under the table names it.
 
@@ -256,9 +259,8 @@ the runs' own output. The footnote of each figure names its source. Figures
 1 and 5 come from the same signoff run as the table above. Figures 2, 3 and 4
 come from nominal sweeps without mismatch that ``make datasheet`` runs with
 ``signoff sim`` into build/datasheet, on the extracted core. For this edition
-the sweeps were run by hand with the same commands on commit 8985c01, whose
-circuit is that of the table, and the figures were drawn from them and from
-the CI run of commit d4d2253.
+``make datasheet`` ran on commit b199db8, whose CI run gave the table, and
+drew every figure from its sweeps and from that CI run.
 
 Trip error over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -284,13 +286,12 @@ Trip point against common mode and temperature
    ``--at temp``, extracted core.
 
 The trip bench reads two slow ramps in two refreshes and extrapolates to zero
-slope of A1's output (Static trip check). The sweeps of ``make datasheet`` ran
-on commit 8985c01 (extracted core, no mismatch), whose trip deck stepped at
-40 ns rather than 20 ns, which moved the reading by 1.4 µV at most (Design
-failures, "Trip deck over the 40 s ceiling after A1's resizing"). There the
-trip point lies between 25.001 mV and 25.019 mV at every corner and
-common-mode point. At tt it lies between 25.001 mV and 25.005 mV from 0 °C to
-80 °C and at 25.009 mV at 105 °C.
+slope of A1's output (Static trip check). In the sweeps of ``make datasheet``
+on commit b199db8 (extracted core, no mismatch) the trip point lies between
+25.003 mV and 25.017 mV at every corner and common-mode point. At tt it lies
+between 25.003 mV and 25.006 mV from 0 °C to 80 °C and at 25.009 mV at
+105 °C. At fast the zero-slope reading runs about 10 µV above a static search
+of the trip point (README, "Results").
 
 Propagation delay against overdrive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -302,10 +303,10 @@ Propagation delay against overdrive
    (delay bench, ``--at overdrive``, extracted core). The 1 µs limit applies
    at 5 mV.
 
-In the same sweeps the delay at 5 mV is 0.298 µs at tt, 0.449 µs at slow and
-0.192 µs at fast. At 1 mV it is 1.02 µs at tt and 1.72 µs at slow, over the
-1 µs that the specification sets at 5 mV, and 0.57 µs at fast. At 2 mV it
-stays below 0.97 µs. Allow for this when you choose the sense resistor.
+In the same sweeps the delay at 5 mV is 0.289 µs at tt, 0.385 µs at slow and
+0.225 µs at fast. At 1 mV it is 1.01 µs at tt and 1.46 µs at slow, over the
+1 µs that the specification sets at 5 mV, and 0.70 µs at fast. At 2 mV it
+stays below 0.83 µs. Allow for this when you choose the sense resistor.
 
 Held offset during the hold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -320,7 +321,7 @@ Held offset during the hold
 The droop bench holds A1 saturated, as it is while SNS sits far from REF,
 because that puts the largest voltage across the open S1 switches. In the
 droop runs of ``make datasheet`` (extracted core) the stored offset changes
-by 9.1 µV at tt, 7.2 µV at slow and 23.6 µV at fast over the hold, counting
+by 9.1 µV at tt, 6.6 µV at slow and 22.2 µV at fast over the hold, counting
 the steps when the bench switches S2 and S3 in its first microseconds.
 
 Model trip error over many refreshes
@@ -338,15 +339,17 @@ noise adds from one refresh to the next on top of the offset of one die. The
 model keeps 5 mV in series with A1's positive input in these runs, the same
 offset that its comparison with the transistors uses, so the centre of each
 histogram carries the offset loop's residual of those 5 mV. In the CI run of
-commit d4d2253 the mean was −16.8 µV at tt, −13.2 µV at slow and −52.9 µV at
-fast, the spread 43.9 µV, 42.8 µV and 52.7 µV, and the largest error
-154.1 µV, 148.3 µV and 223.0 µV, within the stretch goal of ±250 µV at every
-corner.
+commit b199db8 the mean was −9.9 µV at tt, −8.6 µV at slow and −20.4 µV at
+fast, the spread 43.6 µV, 39.6 µV and 61.0 µV, and the largest error
+147.3 µV, 132.9 µV and 213.7 µV, within the stretch goal of ±250 µV at every
+corner. On 200 slow crossings at 10 µV/µs the model counted 0.13 extra TRIP
+edges per crossing at fast, at most 2 in one crossing, and none at tt and
+slow, so the first rising edge of TRIP is the one that counts.
 
 The same runs compare the model with the extracted transistors on the trip
 deck, with the same 5 mV series offset and no noise. The transistors tripped
-at −9.4 µV, −5.0 µV and −19.9 µV from 25 mV at tt, slow and fast, and the
-model at −18.6 µV, −14.7 µV and −58.5 µV, within the 50 µV that the
+at −7.3 µV, −5.0 µV and −16.0 µV from 25 mV at tt, slow and fast, and the
+model at −12.7 µV, −10.7 µV and −25.2 µV, within the 50 µV that the
 model_agreement row allows.
 
 Noise
@@ -361,21 +364,21 @@ phase times gm2/gm1, and the noise during comparison is A1's output noise in
 the comparison phase divided by A1's gain. Both are input-referred and include
 the two 10 kΩ source resistors.
 
-.. list-table:: Noise estimates, CI run of commit d4d2253 (model bench, extracted core)
+.. list-table:: Noise estimates, CI run of commit b199db8 (model bench, extracted core)
    :header-rows: 1
 
    * - Corner
      - Stored at each sample (rms)
      - During comparison (rms)
    * - tt
-     - 43.8 µV
+     - 43.5 µV
      - 7.5 µV
    * - slow
-     - 43.0 µV
-     - 4.4 µV
+     - 39.7 µV
+     - 5.3 µV
    * - fast
-     - 49.3 µV
-     - 18.9 µV
+     - 57.9 µV
+     - 20.0 µV
 
 The model draws the stored noise once as S1 opens and passes the comparison
 noise through A1's own pole, from a fixed seed. Figure 5 and the model rows of
@@ -384,7 +387,7 @@ the table are the only figures that include noise.
 Multiple TRIP edges
 ~~~~~~~~~~~~~~~~~~~
 
-During comparison A1's noise referred to its input (4 µV to 19 µV rms) can
+During comparison A1's noise referred to its input (5 µV to 20 µV rms) can
 exceed the comparator's hysteresis referred to the same point (±10 mV
 divided by A1's gain, about ±1 µV at tt and ±8 µV at fast), so while SNS
 crosses REF slowly TRIP can toggle more than once. The first rising TRIP edge
@@ -393,8 +396,8 @@ are those of the first edge. If your system acts on TRIP, latch the first
 rising edge, or filter it. The model bench counts the rising edges of each
 crossing. At its ramp of 200 µV/µs none of the 3,000 crossings gave a second
 edge. On 200 slow crossings at 10 µV/µs at each corner it counted no extra
-edge at tt and slow and 0.21 extra edges per crossing at fast (at most 4),
-where A1's pole is fastest and its noise largest (CI run of commit d4d2253,
+edge at tt and slow and 0.13 extra edges per crossing at fast (at most 2),
+where A1's pole is fastest and its noise largest (CI run of commit b199db8,
 model with noise).
 
 Area and layout
@@ -408,7 +411,7 @@ Area and layout
 kiezo_core holds A1, A2, the S1 T-switches, the output clamp, the two 2 pF
 hold capacitors and A1's compensation capacitors around a common-centroid
 input pair. It is 81.2 µm by 132.75 µm (Core layout), and its bounding box is
-the core_area row of the table. In the CI run of commit d4d2253 it passed the
+the core_area row of the table. In the CI run of commit b199db8 it passed the
 kit's DRC and LVS (signoff/kiezo_core.toml). The bias, the comparator, the S2 and S3 switches
 and the sequencer are not yet placed in a drawn top level, so the area of the
 whole IP is not known.

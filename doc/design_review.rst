@@ -199,7 +199,12 @@ and supply work.
        stopped in the supply ramp under the settings that the routed cells
        needed.
      - serious
-     - SUPPLY_FIX
+     - The supply bench runs the analog part with the RTL sequencer and the
+       routed sequencer alone as kit cells side by side, and adds them over
+       the same refresh. Both reach their end at every corner (35.19, 25.87
+       and 56.92 µA at tt, slow and fast). The analog deck fails unless the
+       bias unit current stays in its window, A1's output common mode is
+       near VCMO at the end of the refresh and TRIP rises after it.
      - supply bench at tt, slow and fast (supply_current,
        supply_current_corners), and one run of a copy whose bias cannot
        start (Supply current, README).

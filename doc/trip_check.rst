@@ -108,3 +108,15 @@ still read SNS and the slope at each TRIP edge itself, where it now reads them
 The check does not tell which of the two changes closed the gap. Run
 ``make trip-check`` again after any change to A1 or to the trip bench. It
 fails whenever the two readings differ by more than 50 µV.
+
+At fast
+-------
+
+The target runs tt and slow only. The static search was also run by hand at
+fast, at the worst trip_error sample of the CI run of commit b199db8 (vcm
+0.3 V, sample 5), with ``benches/trip_static.py`` given that run's corner
+header and cells. It put the trip between 25.0247 mV and 25.0309 mV, against
+the zero-slope reading of 25.0395 mV of the same sample, so the zero-slope
+reading is 8.6 µV to 14.8 µV high there. That is 3% of the 500 µV limit, and
+the error it reports is the larger one, so trip_error errs on the safe side
+at that sample.
