@@ -82,7 +82,7 @@ With one device group mismatched at a time (schematic, slow, vcm 0.3 V, 100 samp
 
 ## Supply current
 
-The supply bench runs two decks side by side and adds their mean currents over the same 64 µs refresh, each window taken from its own first opening of S1 after reset, and each deck fails unless S1 opens again exactly 64 µs later. The analog deck holds kiezo_analog (the extracted core, the other analog blocks as schematics) with the sequencer's RTL in d_cosim, as the other whole-circuit decks do. Its VDDA and the VDDD of the switch drivers, comparator-reset drivers and AND2 make the analog figure. The sequencer deck holds the 125 routed kit cells alone, each routed net with its capacitance from the flow's SPEF, the inputs behind kit buffers on a supply of their own and the outputs loaded as kiezo_analog loads them, and gives the sequencer's own VDDD. Every figure is from transistors, none from Liberty. The analog deck fails unless the bias unit current stays within its window at that corner through the refresh, A1's output common mode is near VCMO at the end of the refresh, and TRIP rises when SNS steps above the threshold after it. A hand run of the analog deck at tt on a copy whose bias resistor was cut off (tests/cases/bias_dead.patch, a deliberate test bug that no row lists) drew only 3.92 µA from VDDA, which alone would pass the 60 µA, but read a unit current of 0.11 µA and an output common mode 662 mV from VCMO, and TRIP never rose, so the run failed its measure and logged errors, which void it.
+The supply bench runs two decks side by side and adds their mean currents over the same 64 µs refresh, each window taken from its own first opening of S1 after reset, and each deck fails unless S1 opens again exactly 64 µs later. The analog deck holds kiezo_analog (the extracted core, the other analog blocks as schematics) with the sequencer's RTL in d_cosim, as the other whole-circuit decks do. Its VDDA and the VDDD of the switch drivers, comparator-reset drivers and AND2 make the analog figure. The sequencer deck holds the 125 routed kit cells alone, each routed net with its capacitance from the flow's SPEF, the inputs behind kit buffers on a supply of their own and the outputs loaded as kiezo_analog loads them, and gives the sequencer's own VDDD. Every figure is from transistors, none from Liberty. The analog deck fails unless the bias unit current stays within its window at that corner through the refresh, A1's output common mode is near VCMO at the end of the refresh, and TRIP rises when SNS steps above the threshold after it. A hand run of the analog deck at tt on a copy whose bias resistor was cut off (tests/cases/bias_dead.patch, a deliberate test bug that no row lists) drew only 3.92 µA from VDDA, which alone would pass the 60 µA, but read a unit current of 0.11 µA and an output common mode 662 mV from VCMO, and TRIP never rose, so the run failed its measure and logged errors, which void it. `signoff sim signoff/kiezo.toml supply --corner tt` on that copy failed the bench, and both supply rows were left without a figure.
 
 | corner | analog | sequencer | sum | run |
 |---|---|---|---|---|
@@ -112,7 +112,7 @@ Each whole-circuit run is one ngspice process with the sequencer's RTL in d_cosi
 | main (76 µs) | 15.8 s | 14.5 s | 14.9 s |
 | dvdt | 26.6 s | 26.7 s | 26.3 s |
 
-Every whole-circuit run is now within the 40 s ceiling. The delay deck sets breakpoints every 0.25 ns for 1 µs after its input step and takes about 12 s. The supply bench's sequencer deck took 885, 889 and 901 s of one core at tt, slow and fast, and its analog deck 31 to 42 s. In the CI run the three sequencer runs started late, so CI took 37 min 2 s on eight cores.
+Every whole-circuit run is now within the 40 s ceiling. The delay deck sets breakpoints every 0.25 ns for 1 µs after its input step and takes about 12 s. The supply bench's sequencer deck took 854 to 920 s of one core at each corner, and its analog deck 27 to 42 s. In the CI run the three sequencer runs started late, so CI took 37 min 2 s on eight cores.
 
 The model bench runs the same trip deck with the series offset, five short block runs and the model. The OpenROAD flow takes about a minute on two cores, and `make test` runs it twice, once to build the sequencer's transistor netlist and once as the flow bench. `make sim` on a clean clone with FLOW_HOME unset took 1 min 4 s of wall time on commit d94cddc (netlists, the Verilator library, the layout and three main runs at tt), while CI ran beside it on the same machine. It builds no OpenROAD flow.
 
