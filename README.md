@@ -59,7 +59,7 @@ Trip error over 30 fixed-seed mismatch samples, from the trip_error runs of the 
 
 The trip bench extrapolates two ramp trips to zero slope of A1's output. A static search of the trip point, with SNS held through a whole refresh, agreed with that reading within 5 µV at tt and slow on commit 586a8fb (Static trip check, "Results"). At the worst trip_error sample of the CI run of commit b199db8 (fast, vcm 0.3 V, sample 5), the static search put the trip between 25.0247 and 25.0309 mV, against the zero-slope reading of 25.0395 mV, so the reading is 8.6 to 14.8 µV high there. That search was run by hand with `benches/trip_static.py` on the header and cells of that CI run's folder, because `make trip-check` runs only nominal devices at tt and slow.
 
-CI_SECOND_RUN
+`bash .ci/run` on a clean clone of commit f2ac3bf, with an empty HOME, then exited 0 in 38 min 3 s: SIGNOFF PASS for signoff/kiezo_core.toml and SIGNOFF OPEN for signoff/kiezo.toml, with only the two listed fault misses open. Its circuit and decks are those of b199db8.
 
 ## Offset range
 
