@@ -207,10 +207,28 @@ def post_settle(folder):
     print(f"settle_us = {settle * 1e6:.4f}")
 
 
+def startup_bound(times, values, start, least_value):
+    """Record length after start, a lower bound on settling, when the current ends under least_value.
+
+    Returns None for a bias that started. A bias that never starts must fail
+    its settling limit with a figure, not leave the row without one.
+    """
+    _, final = final_value(times, values, start)
+    if abs(final) >= least_value:
+        return None
+    return times[-1] - start, final
+
+
 def post_startup(folder):
     get = settings(folder, "startup.txt")
     times, (trace,) = read_wave(os.path.join(folder, "unit.dat"))
-    settle, final = settle_to_final(times, trace, get("start"), get("fraction"), get("least_value"))
+    dead = startup_bound(times, trace, get("start"), get("least_value"))
+    if dead:
+        settle, final = dead
+        print(f"note: the bias did not start; unit current {abs(final) * 1e6:.4g} uA at the end, "
+              f"under {get('least_value') * 1e6:.4g} uA, so settle_us is the record's length, a lower bound")
+    else:
+        settle, final = settle_to_final(times, trace, get("start"), get("fraction"), get("least_value"))
     print(f"unit_ua = {abs(final) * 1e6:.4f}")
     print(f"settle_us = {settle * 1e6:.4f}")
 

@@ -223,6 +223,29 @@ class PostEntries(unittest.TestCase):
         settle = float(result.stdout.split("settle_us = ")[1].split()[0])
         self.assertAlmostEqual(settle, math.log(50), delta=0.02)
 
+    def test_startup_dead_bias_gives_bound(self):
+        wave = "".join(f"{i * 1e-8:.8e} {2e-11 + 1e-9 * math.exp(-i * 1e-8 / 1e-6):.8e}\n" for i in range(4001))
+        files = {"unit.dat": wave, "startup.txt": "start 1e-6\nfraction 0.02\nleast_value 0.2e-6\n"}
+        result = self.run_entry("startup", files)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("did not start", result.stdout)
+        settle = float(result.stdout.split("settle_us = ")[1].split()[0])
+        self.assertAlmostEqual(settle, 39.0, delta=1e-3)
+        unit = float(result.stdout.split("unit_ua = ")[1].split()[0])
+        self.assertLess(unit, 1e-4)
+
+    def test_startup_late_bias_is_not_dead(self):
+        times = [i * 1e-8 for i in range(4001)]
+        values = [0.0 if t < 5e-6 else 1e-6 * (1 - math.exp(-(t - 5e-6) / 1e-6)) for t in times]
+        self.assertIsNone(measure.startup_bound(times, values, 1e-6, 0.2e-6))
+        self.assertEqual(measure.startup_bound(times, [1e-9] * len(times), 1e-6, 0.2e-6)[0], times[-1] - 1e-6)
+
+    def test_startup_dead_garbled_or_missing(self):
+        head = "start 0\nfraction 0.02\nleast_value 0.2e-6\n"
+        garbled = "".join(f"{i * 1e-8:.8e} 1e-11\n" for i in range(100)) + "4e-6 x\n"
+        self.assertEqual(self.run_entry("startup", {"unit.dat": garbled, "startup.txt": head}).returncode, 1)
+        self.assertEqual(self.run_entry("startup", {"startup.txt": head}).returncode, 1)
+
     def test_startup_missing_key(self):
         result = self.run_entry("startup", {"unit.dat": "0 0\n", "startup.txt": "start 0\nfraction 0.02\n"})
         self.assertEqual(result.returncode, 1)
