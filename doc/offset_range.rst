@@ -234,3 +234,79 @@ still serves the long mismatch run, which reads σ(Vos1), the stored
 correction and the residual's tail from it, but a DC residual near zero
 does not mean a trip error near zero.
 
+
+Long mismatch run
+-----------------
+
+``make mc-tail`` runs the offset_dc deck (store, hold and servo at DC) over
+500 fixed-seed mismatch samples at each corner and common-mode end, on the
+extracted core and on the schematic side by side, and then each device
+group's share of Vos1 over 100 samples at slow, vcm 0.3 V. The figures below
+come from one run of ``make mc-tail`` on commit 74f60c9 (31 min 31 s of wall
+time on eight cores). The residual is the input that the servo needs to null
+A1's output after the hold, so it leaves out the switches' injection and the
+droop that the trip deck includes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vcm
+     - σ(Vos1), extracted
+     - σ(Vos1), schematic
+     - widest stored correction, extracted / schematic
+     - worst residual, extracted / schematic
+   * - tt
+     - 0
+     - 1.112 mV
+     - 1.123 mV
+     - +32.08 / +30.37 mV
+     - −5.7 / −8.8 µV
+   * - tt
+     - 0.3 V
+     - 1.104 mV
+     - 1.115 mV
+     - +31.48 / +29.97 mV
+     - −6.7 / −10.0 µV
+   * - slow
+     - 0
+     - 1.215 mV
+     - 1.229 mV
+     - +32.42 / +31.08 mV
+     - −2.0 / −2.1 µV
+   * - slow
+     - 0.3 V
+     - 1.213 mV
+     - 1.227 mV
+     - +31.68 / +30.55 mV
+     - −1.9 / −2.2 µV
+   * - fast
+     - 0
+     - 1.029 mV
+     - 1.028 mV
+     - +33.36 / +28.23 mV
+     - +40.1 / −72.0 µV
+   * - fast
+     - 0.3 V
+     - 1.009 mV
+     - 1.010 mV
+     - +32.63 / +27.91 mV
+     - +45.1 / −79.8 µV
+
+No sample's residual exceeded 100 µV. The two views give the same σ(Vos1)
+within 1.2%, so the extraction does not narrow the spread. The largest
+\|Vos1\| of any run is 4.18 mV (slow, extracted core), about half the ±8 mV
+that offset_range holds, and 8 mV is 6.6 σ at slow. At fast the residual no
+longer scales with Vos1 alone. The schematic's sample 20, with a Vos1 of
+2.6 mV, needs −80 µV, because its mismatch lowers A1's gain while it
+samples.
+
+With one device group mismatched at a time (schematic, slow, vcm 0.3 V, 100
+samples), the CMFB shares set 45% of the variance of Vos1 (σ 0.79 mV), the
+folding sinks 31% (0.65 mV), the PMOS loads 9% (0.36 mV), the input pair 8%
+(0.32 mV), the boosters 3% and A2 4%. The group variances add up to 1.15
+times the variance with every device mismatched (σ 1.174 against 1.097 mV),
+so the groups' effects partly cancel.
+
+These runs predate the rppd bias resistor and A1's booster capacitors, and
+were not repeated on the present circuit.
