@@ -230,8 +230,9 @@ and supply work.
      - The model has A1's gain while it samples as a parameter of its own,
        the stored correction over the residual from the DC store deck
        (66.9 dB against 59.4 dB at fast), and the sample deck reads the hold
-       with SNS on REF. The match is 3.5, 3.4 and 9.0 µV at tt, slow and
-       fast.
+       with SNS on REF. The match was 5.4, 5.7 and 9.2 µV at tt, slow and
+       fast in the CI run of commit b199db8. R26 found that this gain came
+       from the compared point, and replaces it.
      - model_agreement, every corner.
    * - R24. ``make sim`` ran the OpenROAD flow and failed without FLOW_HOME.
      - minor
