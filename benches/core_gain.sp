@@ -8,6 +8,11 @@ kiezo core_gain: input amplifier gain through the drawn core
 VDDA vdda 0 {vdd}
 XBIAS vdda 0 vbp vbpc vbn vbnc vcmo kiezo_bias
 
+* replica of one unit PMOS source, drain held at 0.4 V
+XREPLICA replica_drain vbp vdda vdda sg13_lv_pmos w=4u l=2u ng=1 m=1
+VPROBE replica_drain 0 0.4
+.csparam unit_typical={unit_typical_ua}
+
 * core, S1 open
 VS1 s1 0 0
 VS1B s1b 0 {vddd}
@@ -29,13 +34,19 @@ LHP outp holdp 1e15
 LHN outn holdn 1e15
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(vdda) v(vbp) v(vcmo)
+save v(outp) v(outn) v(inp) v(inn) v(vdda) v(vbp) v(vcmo) i(vprobe)
 op
 let unit_vsg = v(vdda) - v(vbp)
 echo "outputs at $&v(outp) and $&v(outn), VCMO $&v(vcmo), unit VSG $&unit_vsg"
-if unit_vsg < 0.25 or unit_vsg > 0.7
-  echo "Error: bias unit VSG $&unit_vsg V, the bias is not running"
-end
+
+* bias unit current against its typical value at the corner
+* A dead bias still gives a figure here, which its row fails, because a run
+* that ends in an error counts as no result rather than a failure.
+let unit_ua = i(vprobe) * 1e6
+let unit_ratio = unit_ua / unit_typical
+echo "unit_ua = $&unit_ua"
+echo "unit_ratio = $&unit_ratio"
+
 ac dec 10 1 1g
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let gain_db = db(gain)
