@@ -381,21 +381,29 @@ C {sg13g2_pr/cap_cmim.sym} 450 1350 0 0 {name=C9 model=cap_cmim w=6.3u l=6.3u m=
 C {devices/lab_pin.sym} 450 1320 0 1 {name=l269 lab=GN}
 C {devices/lab_pin.sym} 450 1380 0 1 {name=l270 lab=VSSA}
 T {estimated wire loads} -400 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+T {Each is the net's wiring capacitance in the extraction of the drawn core (make pex on commit 698caa3), to ground and to other nets, summed by scripts/wiring_load.py. The devices' own junction and gate capacitance is left out, because the models give it in both views.} -400 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=C1 model=cparasitic C=29.2f spiceprefix=X}
 C {devices/lab_pin.sym} 0 1570 0 1 {name=l257 lab=OUTP}
 C {devices/lab_pin.sym} 0 1630 0 1 {name=l258 lab=VSSA}
 T {output wiring} 70 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 1600 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 150 1600 0 0 {name=C2 model=cparasitic C=29.5f spiceprefix=X}
 C {devices/lab_pin.sym} 150 1570 0 1 {name=l259 lab=OUTN}
 C {devices/lab_pin.sym} 150 1630 0 1 {name=l260 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 300 1600 0 0 {name=C3 model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 1600 0 0 {name=C3 model=cparasitic C=72.3f spiceprefix=X}
 C {devices/lab_pin.sym} 300 1570 0 1 {name=l261 lab=FP}
 C {devices/lab_pin.sym} 300 1630 0 1 {name=l262 lab=VSSA}
 T {folded node and A2 drain wiring} 370 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 450 1600 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 450 1600 0 0 {name=C4 model=cparasitic C=67.2f spiceprefix=X}
 C {devices/lab_pin.sym} 450 1570 0 1 {name=l263 lab=FN}
 C {devices/lab_pin.sym} 450 1630 0 1 {name=l264 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 600 1600 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 1600 0 0 {name=C5 model=cparasitic C=56.7f spiceprefix=X}
 C {devices/lab_pin.sym} 600 1570 0 1 {name=l265 lab=TAIL}
 C {devices/lab_pin.sym} 600 1630 0 1 {name=l266 lab=VSSA}
 T {tail wiring} 670 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1600 0 0 {name=C10 model=cparasitic C=20.8f spiceprefix=X}
+C {devices/lab_pin.sym} 900 1570 0 1 {name=l271 lab=GP}
+C {devices/lab_pin.sym} 900 1630 0 1 {name=l272 lab=VSSA}
+T {cascode gate wiring} 1120 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1050 1600 0 0 {name=C11 model=cparasitic C=20.9f spiceprefix=X}
+C {devices/lab_pin.sym} 1050 1570 0 1 {name=l273 lab=GN}
+C {devices/lab_pin.sym} 1050 1630 0 1 {name=l274 lab=VSSA}
