@@ -223,8 +223,9 @@ Results
 All figures below come from ``signoff run -j 4 signoff/kiezo_core.toml``
 on the extracted layout, which passed with DRC clean, LVS matching 94
 devices and 15 ports, and the planted fault caught. The wiring capacitance
-is the sum of the capacitors in build/extracted/kiezo_core.spice, as written
-by ``signoff extract signoff/kiezo_core.toml kiezo_core`` before that run.
+is the sum of the capacitors in build/extracted/kiezo_core.spice, the
+figure kiezo_core.wiring_fF of ``signoff run -j 1 signoff/kiezo_core.toml
+--only pex`` on commit 46aea74, whose layout is that of commit 62f0035.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +235,47 @@ by ``signoff extract signoff/kiezo_core.toml kiezo_core`` before that run.
    * - Drawn area (bounding box)
      - 10779 µm²
    * - Wiring capacitance
-     - 632.2 fF
+     - 639.3 fF
+
+The schematic of A1 carries the wiring capacitance of its nets in the same
+extraction as its estimated wire loads, each to VSSA. A net's figure is the
+sum of every extracted capacitor on it, to ground and to other nets, from
+``make pex`` on commit 698caa3 and ``python3 scripts/wiring_load.py
+build/extracted/kiezo_core.spice fp fn xa1_tail OUTP OUTN xa1_gp xa1_gn``.
+The devices' junction and gate capacitances are not included, because the
+models give them in both views.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring
+     - Wire load in the schematic
+   * - FP
+     - 72.28 fF
+     - 72.3 fF
+   * - FN
+     - 67.23 fF
+     - 67.2 fF
+   * - TAIL
+     - 56.70 fF
+     - 56.7 fF
+   * - OUTP
+     - 29.19 fF
+     - 29.2 fF
+   * - OUTN
+     - 29.48 fF
+     - 29.5 fF
+   * - GP
+     - 20.84 fF
+     - 20.8 fF
+   * - GN
+     - 20.93 fF
+     - 20.9 fF
+
+If you change the layout, run ``make pex`` and the script again and update
+the wire loads in xschem/kiezo_input_amp.sch with the commit named beside
+them.
 
 The row core_a1_gain holds A1's differential DC gain through the extracted
 core at least at 40 dB. Its bench, benches/core_gain.sp, opens S1, holds the
