@@ -29,8 +29,10 @@ module kiezo_model (
     real loop_tau      = 0.6e-6;    // offset loop, closed, while S1 samples
     real gm_ratio      = 0.018;     // gm2/gm1
     real vos1          = 0.0;       // A1 input offset, A2 at zero hold difference
-    real injection     = 0.0;       // hold difference step as S1 opens
-    real droop_rate    = 0.0;       // hold difference drift while held, V/s
+    real injection     = 0.0;       // hold difference step as S1 opens, at zero hold
+    real injection_gain = 0.0;      // further step per volt of hold difference
+    real droop_rate    = 0.0;       // hold difference drift while held, at zero hold, V/s
+    real droop_slope   = 0.0;       // further drift per volt of hold difference, 1/s
     real comp_up       = 10.0e-3;   // comparator thresholds at its input
     real comp_down     = -10.0e-3;
     real comp_delay    = 30.0e-9;   // comparator decision to COMP
@@ -57,7 +59,9 @@ module kiezo_model (
                 else if (name == "gm_ratio") gm_ratio = value;
                 else if (name == "vos1") vos1 = value;
                 else if (name == "injection") injection = value;
+                else if (name == "injection_gain") injection_gain = value;
                 else if (name == "droop_rate") droop_rate = value;
+                else if (name == "droop_slope") droop_slope = value;
                 else if (name == "comp_up") comp_up = value;
                 else if (name == "comp_down") comp_down = value;
                 else if (name == "comp_delay") comp_delay = value;
@@ -119,15 +123,17 @@ module kiezo_model (
     // and the loop settles to As vos1 / (1 + As gm2/gm1), As being A1's
     // gain in that state. Once S1 opens, A1 runs open loop into
     // the comparator with its own pole, and the hold difference only takes
-    // the injection step and drifts. Each update is the exact step response
-    // of one pole, so it is stable for any step.
+    // the injection step and drifts. Both follow the hold difference, because
+    // the open T-switch parks its middle node on VCMO. Each update of A1 is
+    // the exact step response of one pole, so it is stable for any step. The
+    // drift is a plain Euler step, since its time constant is milliseconds.
     task automatic advance();
         real input_diff, target;
         input_diff = (s2 ? sns : ref_level) - ref_level;
         if (s1 && !s1_last)
             out_state = hold;
         if (!s1 && s1_last)
-            hold = hold + injection + noise_sample / gm_ratio * gauss();
+            hold = hold + injection + injection_gain * hold + noise_sample / gm_ratio * gauss();
         s1_last = s1;
 
         if (s1) begin
@@ -135,7 +141,7 @@ module kiezo_model (
             out_state = clip(target + (out_state - target) * loop_decay);
             hold = out_state;
         end else begin
-            hold = hold + droop_rate * step;
+            hold = hold + (droop_rate + droop_slope * hold) * step;
             target = a1_gain * (input_diff + vos1 - gm_ratio * hold);
             out_state = clip(target + (out_state - target) * a1_decay);
         end

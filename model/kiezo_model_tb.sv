@@ -7,7 +7,8 @@ module kiezo_model_tb;
     localparam real THRESHOLD = 25.0e-3;
     localparam real REFRESH   = 64.0e-6;
     localparam real SAMPLE    = 20.0e-9;
-    localparam int  LOOKBACK  = 20;         // 0.4 us, as the trip deck reads
+    localparam real LOOKBACK  = 0.4e-6;     // as the trip deck reads
+    localparam int  HISTORY   = 4096;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -39,19 +40,26 @@ module kiezo_model_tb;
     // SNS rises at about 100 and 200 uV/us through the threshold near the
     // end of the first two refreshes. TRIP edges are read 0.4 us early,
     // with the slope of A1's output there, as the trip deck reads them.
+    // The edges fall on the sample grid, so the sample must be a few
+    // nanoseconds at most: each step of it moves SNS on the ramp, and the
+    // zero-slope extrapolation magnifies that.
     task automatic two_ramps(input string path);
-        real    history_sense[0:LOOKBACK], history_out[0:LOOKBACK];
+        real    history_sense[0:HISTORY - 1], history_out[0:HISTORY - 1];
         real    t, sense, slope, first_end;
         real    point_sense[0:1], point_slope[0:1], point_time[0:1];
-        integer found = 0, file, index;
+        integer found = 0, file, index, lookback, newest, back;
         logic   trip_last = 1'b0;
         first_end = -1.0;
-        for (index = 0; index <= LOOKBACK; index++) begin
+        lookback = $rtoi(LOOKBACK / sample + 0.5);
+        if (lookback < 2 || lookback >= HISTORY)
+            $fatal(1, "model: a sample of %g s gives a lookback of %0d samples", sample, lookback);
+        for (index = 0; index < HISTORY; index++) begin
             history_sense[index] = 0.0;
             history_out[index] = 0.0;
         end
+        newest = 0;
         while ($realtime < 144.5e3) begin
-            #(SAMPLE * 1.0e9);
+            #(sample * 1.0e9);
             t = $realtime * 1.0e-9;
             if (t < 49.0e-6)       sns = ramp(t, 0.0, 20.0e-3, 49.0e-6, 23.0e-3);
             else if (t < 82.0e-6)  sns = ramp(t, 49.0e-6, 23.0e-3, 82.0e-6, 26.3e-3);
@@ -59,17 +67,15 @@ module kiezo_model_tb;
             else if (t < 123.0e-6) sns = 20.0e-3;
             else if (t < 123.01e-6) sns = ramp(t, 123.0e-6, 20.0e-3, 123.01e-6, 23.0e-3);
             else                   sns = ramp(t, 123.01e-6, 23.0e-3, 144.5e-6, 27.3e-3);
-            for (index = LOOKBACK; index > 0; index--) begin
-                history_sense[index] = history_sense[index - 1];
-                history_out[index] = history_out[index - 1];
-            end
-            history_sense[0] = sns;
-            history_out[0] = out_diff;
+            newest = (newest + 1) % HISTORY;
+            history_sense[newest] = sns;
+            history_out[newest] = out_diff;
             if (first_end < 0.0 && blank && t > 60.0e-6)
                 first_end = t;
             if (trip && !trip_last && found < 2 && t > ((found == 0) ? 55.0e-6 : 127.0e-6)) begin
-                point_sense[found] = history_sense[LOOKBACK];
-                point_slope[found] = (history_out[LOOKBACK - 1] - history_out[LOOKBACK]) / SAMPLE;
+                back = (newest - lookback + HISTORY) % HISTORY;
+                point_sense[found] = history_sense[back];
+                point_slope[found] = (history_out[(back + 1) % HISTORY] - history_out[back]) / sample;
                 point_time[found] = t;
                 found++;
             end
@@ -162,6 +168,7 @@ module kiezo_model_tb;
     initial begin
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model: no +mode");
         if (!$value$plusargs("out=%s", path)) $fatal(1, "model: no +out");
+        if (!$value$plusargs("sample=%f", sample)) sample = SAMPLE;
         if (mode == "trip") begin
             two_ramps(path);
         end else if (mode == "refresh") begin
@@ -169,7 +176,6 @@ module kiezo_model_tb;
                 if (!$value$plusargs("start_level=%f", start_level)) start_level = -100.0e-6;
                 if (!$value$plusargs("ramp_delay=%f", ramp_delay)) ramp_delay = 30.0e-6;
                 if (!$value$plusargs("rate=%f", rate)) rate = 20.0;
-                if (!$value$plusargs("sample=%f", sample)) sample = SAMPLE;
                 if (!$value$plusargs("low_level=%f", low_level)) low_level = start_level;
                 if (!$value$plusargs("step_time=%f", step_time)) step_time = 0.0;
                 last_quarter = !$test$plusargs("anywhere");
