@@ -871,3 +871,49 @@ it. The bench now draws the gate current of a twin, which is the closed loop
 forced at GP, from the booster output. Middlebrook's double injection at the
 same cut, run by hand on the deck that signoff wrote, agreed within 0.5°:
 60.3° against 60.0° at tt and 60.1° against 59.8° at slow, in sampling.
+
+Model missed the transistors at −8 mV
+-------------------------------------
+
+The model bench took A1's sampling gain from the DC store deck as the stored
+correction over its residual at +5 mV, the offset at which it then compared
+the model with the transistors, so A1's gain and gm2/gm1 dropped out of
+model_agreement (design review, R26). The gain and gm2/gm1 now come from an
+open-loop run on the extracted core (Real-number model, "Opening the loop on
+the extracted core"), and the model is compared again with −8 mV in series,
+where no parameter is taken.
+
+With only that change, and the injection and drift still read once after the
+5 mV sample, the model missed the transistors at −8 mV by 24.7 µV at tt,
+25.5 µV at slow and 45.9 µV at fast, against the 25 µV that the design aims
+at. At +5 mV it matched within 5.3, 5.7 and 13.7 µV. The transistors' errors
+at −8 mV were +22.1, +22.3 and +60.5 µV and the model's −2.6, −3.3 and
++14.6 µV. These figures come from ``signoff sim -j 1 signoff/kiezo.toml
+model`` at each corner on a copy of commit 698caa3 with the change made.
+
+A1's gain was not the cause. At fast the DC store deck's residual at −8 mV
+is within 2 µV of the model's 8 mV/(1 + A_s·g). Hand runs of the sample deck
+at fast with 0 and −8 mV as its series offset showed that S1's injection and
+the drift of the hold follow the stored difference, each close to a straight
+line. The injection on the hold was −29.0, −70.7 and +37.8 µV with 0,
++35.4 and −56.6 mV stored, and the drift −0.09, −1.30 and +1.85 V/s. The
+open T-switch parks its middle node on VCMO, and the hold node couples to it
+as S1 opens and leaks towards it while held. Both effects together moved the
+trip at −8 mV by about 38 µV at the input.
+
+The sample deck now also holds its sample with no series offset, with SNS
+selected and the comparator connected, and the bench takes the injection and
+the drift as straight lines through the two held levels. Neither is read at
+−8 mV. On commit 6f58bed the match at −8 mV came to 2.0, 3.8 and 6.7 µV, and
+at +5 mV to 4.9, 5.6 and 10.3 µV. This was the first attempt at the term.
+
+Model's two-ramp reading moved with its step
+--------------------------------------------
+
+The model's testbench read each TRIP edge on its 20 ns sample grid. On the
+200 µV/µs ramp one sample is 4 µV of SNS, and the zero-slope extrapolation
+magnifies that, so at fast a change of 0.4 µV in the model's residual moved
+its two-ramp reading from −25.2 to −29.7 µV. The two-ramp runs now step the
+model and sample it every 1 ns. A unit test runs the model in Icarus at
+±8 mV and holds its reading within 1.5 µV of the model's static trip point.
+At a 20 ns step the same case read 2.1 µV off, and at 1 ns 0.6 µV off.
