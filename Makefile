@@ -13,7 +13,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := slow_hot,fast_low,fast_cold,slow_fast_rc,fast_slow_rc
 CROSSING_BENCHES := startup preamp azloop autozero droop comparator tgate
 
-.PHONY: all netlists rtl sim corners crossings mc mc-tail trip-check supply-whole datasheet unit test layout lvs pex layout-png model flow clean
+.PHONY: all netlists rtl sim corners crossings mc mc-tail trip-check supply-whole supply-corners supply-split datasheet unit test layout lvs pex layout-png model flow clean
 
 all: netlists rtl
 
@@ -101,6 +101,29 @@ trip-check: all layout
 # supply bench; no row uses it, and each run takes about 15 minutes of one core
 supply-whole: all layout
 	signoff sim -j 2 $(CONFIG) supplywhole --corner tt,fast --out build/run/supplywhole
+
+# supply bench at tt, slow and fast in place of a row of its own, because
+# its sequencer deck takes about 15 minutes of one core at each corner; the
+# figures are printed from each run's own output, and a corner without one fails
+SUPPLY_CORNERS_JOBS ?= 3
+SUPPLY_CORNERS_OUT := build/run/supply-corners
+supply-corners: all layout
+	@signoff sim -j $(SUPPLY_CORNERS_JOBS) $(CONFIG) supply --corner tt,slow,fast --out $(SUPPLY_CORNERS_OUT); \
+	status=$$?; \
+	for corner in tt slow fast; do \
+	  log=$(SUPPLY_CORNERS_OUT)/spec/supply/$$corner/command.log; \
+	  idd=$$(sed -n 's/^idd_ua = //p' $$log 2>/dev/null); \
+	  analog=$$(sed -n 's/^analog_ua = //p' $$log 2>/dev/null); \
+	  logic=$$(sed -n 's/^logic_ua = //p' $$log 2>/dev/null); \
+	  if [ -n "$$idd" ]; then echo "supply $$corner: $$idd uA ($$analog uA analog, $$logic uA sequencer)"; \
+	  else echo "supply $$corner: no figure, see $$log"; status=1; fi; \
+	done; \
+	exit $$status
+
+# supply current by block at tt for the datasheet; no row uses it, and it
+# runs three decks at once, the sequencer's for as long as the supply bench's
+supply-split: all layout
+	signoff sim -j 1 $(CONFIG) supplysplit --corner tt --out build/run/supplysplit
 
 # datasheet curves from nominal sweeps, and the characteristics table from a
 # signoff run's values (DATASHEET_VALUES, named in the footnotes by DATASHEET_RUN)
