@@ -103,7 +103,7 @@ supply-whole: all layout
 	signoff sim -j 2 $(CONFIG) supplywhole --corner tt,fast --out build/run/supplywhole
 
 # supply bench at tt, slow and fast in place of a row of its own, because
-# its sequencer deck takes about 15 minutes of one core at each corner; the
+# its sequencer deck takes about 14 minutes of one core at each corner; the
 # figures are printed from each run's own output, and a corner without one fails
 SUPPLY_CORNERS_JOBS ?= 3
 SUPPLY_CORNERS_OUT := build/run/supply-corners

@@ -30,9 +30,10 @@ CORE_BLOCKS = (
 )
 BLOCKS = ("a1", "a2", "comparator", "bias", "switches", "drivers")
 
+# decks run at a time
 CORES = 2
 
-# every group current must add up to the deck's own supply currents
+# largest gap between the blocks' sum and the deck's own supplies
 SUM_TOLERANCE_UA = 0.01
 
 
@@ -42,6 +43,11 @@ def subckt_text(text, name):
     if not match:
         raise SupplyError(f"no subcircuit {name}")
     return match.group(0)
+
+
+def remove_subckt(body, name):
+    """The body without the inlined .subckt block of one cell."""
+    return body.replace(subckt_text(body, name), f"* {name} split below", 1)
 
 
 def block_of(instance, table):
@@ -60,6 +66,8 @@ def split_subckt(text, name, table, children=None):
     to its extra ports, which the instance passes on unchanged."""
     children = children or {}
     lines = subckt_text(text, name).splitlines()
+    if len(lines) > 1 and lines[1].startswith("+"):
+        raise SupplyError(f"{name}: the .subckt line goes on, which the split does not read")
     header = lines[0].split()
     added = []
     body = []
@@ -234,11 +242,6 @@ def main():
     print(f"analog_extracted_ua = {whole['analog_ua']:.4f}")
     print(f"idd_extracted_ua = {whole['idd_ua']:.4f}")
     return 0
-
-
-def remove_subckt(body, name):
-    """The body without the inlined .subckt block of one cell."""
-    return body.replace(subckt_text(body, name), f"* {name} split below", 1)
 
 
 if __name__ == "__main__":

@@ -238,11 +238,10 @@ The corners are the specification's:
 Each row below is a row of the sign-off configuration. Its view says what was
 simulated. For the extracted core, kiezo_core (A1, A2, S1 and the hold
 capacitors) comes from its capacitance-only extraction while the other analog
-blocks are schematics and the sequencer runs as RTL. The supply rows add the
+blocks are schematics and the sequencer runs as RTL. The supply row adds the
 analog part with the RTL sequencer and the routed sequencer alone as kit
-cells, run side by side over the same refresh, so the supply current is
-given at tt, slow and fast (25.9 µA at slow, 35.2 µA at tt and 56.9 µA at
-fast). The azloop, cmfb and booster rows build A1 and A2 from their
+cells, run side by side over the same refresh. It runs at tt only, and
+Supply current below gives slow and fast. The azloop, cmfb and booster rows build A1 and A2 from their
 schematics, because they open a loop inside them. A row with no figure is
 still open, and the text under the table names it.
 
@@ -250,6 +249,109 @@ still open, and the text under the table names it.
 
 The propagation delay is specified at 5 mV overdrive. At smaller overdrive it
 is longer (see Propagation delay against overdrive).
+
+Supply current
+~~~~~~~~~~~~~~
+
+The supply current is the mean of VDDA plus VDDD over one whole 64 µs
+refresh, from the first opening of S1 after reset. The analog part runs with
+the sequencer's RTL, and the routed sequencer runs alone as kit cells with
+its wire loads, over the same refresh. The supply_current row holds it at tt.
+Its sequencer deck takes 14 to 16 minutes of one core at each corner, so CI
+leaves out slow and fast, and ``make supply-corners`` runs all three corners
+with the same bench. On commit fc43206 it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Analog part
+     - Sequencer
+     - Total
+   * - tt
+     - 33.63 µA
+     - 1.57 µA
+     - 35.19 µA
+   * - slow
+     - 24.52 µA
+     - 1.35 µA
+     - 25.87 µA
+   * - fast
+     - 52.95 µA
+     - 3.96 µA
+     - 56.92 µA
+
+The limit is 60 µA at every corner. The figure is the extracted core with
+the other analog blocks as schematics, plus the routed sequencer.
+
+The table below splits the tt figure by block against the design budget of
+the specification's sum. On the extracted core A1 and A2 share one VDDA net,
+so ``make supply-split`` (``signoff sim signoff/kiezo.toml supplysplit
+--corner tt`` on commit fc43206) runs a third deck beside the supply bench's
+two. That deck builds kiezo_analog on the schematic core and feeds each
+block's supply pin through its own 0 V source. The blocks of the split deck
+sum to 33.624 µA, and the supply bench's analog deck on the extracted core
+gives 33.625 µA in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current
+     - Budget
+     - View
+     - Run
+   * - A1, input amplifier
+     - 19.52 µA
+     - 16 µA
+     - schematic
+     - supply-split, split deck
+   * - A2, auxiliary amplifier
+     - 4.09 µA
+     - 4 µA
+     - schematic
+     - supply-split, split deck
+   * - comparator
+     - 6.07 µA
+     - 6 µA
+     - schematic
+     - supply-split, split deck
+   * - bias
+     - 3.95 µA
+     - 3 µA
+     - schematic
+     - supply-split, split deck
+   * - switch drivers and the TRIP AND2, on VDDD
+     - 0.002 µA
+     - 1 µA for all logic
+     - kit cells
+     - supply-split, split deck
+   * - sequencer, on VDDD
+     - 1.57 µA
+     - (with the drivers)
+     - routed kit cells with wire loads
+     - supply-split, sequencer deck
+   * - S1, S2, S3 and the hold and decision capacitors
+     - 0.002 µA
+     - none
+     - schematic
+     - supply-split, split deck
+   * - sum
+     - 35.19 µA
+     - 30 µA
+     -
+     - supply-split
+   * - total, extracted core
+     - 35.19 µA
+     - 60 µA (limit)
+     - extracted core, schematic blocks and the routed sequencer
+     - supply-split, analog and sequencer decks
+
+A1 is 3.5 µA over its budget and the bias 0.95 µA over its own, and the
+sequencer takes 1.57 µA against the 1 µA of all logic. A2 and the comparator
+are 2% and 1% over theirs. The sum is 5.2 µA over the 30 µA budget and well
+inside the 60 µA limit. The switches and capacitors draw only leakage over
+the refresh.
 
 Typical performance curves
 --------------------------

@@ -430,6 +430,81 @@ with the analog deck done in under a minute on a second core.
 at fast in the CI run of commit 432993f, so the split reads 0.25% and 0.55%
 less, nearly all of it the lower logic current under gear.
 
+Sequencer deck within CI time
+-----------------------------
+
+The supply bench's sequencer deck took 936 s of one core at tt
+(``signoff sim signoff/kiezo.toml supply --corner tt`` on commit 698caa3,
+1.5677 µA on VDDD, 35.19 µA in all), so the slow and fast runs of
+supply_current_corners, which start after the locked rows, kept CI over its
+30 minutes. A few minutes at each corner was sought first, on copies of that
+commit's sequencer deck rendered by signoff and run by hand in ngspice 45 on
+one thread.
+
+ngspice's statistics over the first 12 µs at tt show where the time goes:
+4,884 time points and 15,128 Newton iterations in 148 s, of which 136 s is
+the loading of the sequencer's 1,214 PSP devices and 6 s the factoring and solving. A
+half clock period takes about 100 points. About 75 of them fall between 2 ns
+and 8 ns, where each of the 13 breakpoints restarts the step at a tenth of
+its spacing, and about 25 of these are set by the truncation error where the
+cells switch (2.5 ns to 3.5 ns at tt). Over 0 to 8 µs at tt, cutting the
+breakpoints after 4 ns to 5, 6 and 8 ns and lifting the 20 ns step ceiling
+to 250 ns took the run from 97 s to 70 s, and the mean over 3 µs to 8 µs
+moved by 0.02%. ``trtol=50`` or ``reltol=4e-3`` on top took it to 49 s or
+60 s but moved the mean by 11% or 7%, and a deck without the breakpoints
+stopped at 2.75 µs.
+
+Three settings were then run over the whole 88 µs at slow and fast. The
+step-halving check halves the step ceiling and the spacing of every
+breakpoint, at slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - slow
+     - fast
+     - halved, slow
+   * - breakpoints every 0.5 ns from 2 ns to 4 ns and at 5, 6 and 8 ns,
+       250 ns ceiling
+     - stopped at 17.0 µs, 171 s
+     - stopped by hand after 318 s
+     - stopped at 17.0 µs, 207 s
+   * - the same breakpoints, 20 ns ceiling
+     - 1.3449 µA, 828 s
+     - 3.9635 µA, 852 s
+     - 1.3793 µA (+2.6%), 1,036 s
+   * - the same with ``trtol=50``
+     - 1.3006 µA, 603 s
+     - stopped at 4.75 µs, 33 s
+     - not run
+
+The first setting stopped with "timestep too small" on the clock edge at
+17.0 µs, plain and halved. The second differs only in its 20 ns ceiling and
+ran to the end. It reads the same current as the committed deck (1.3471 µA
+and 3.9635 µA in the run below) and passes the halving check, but it took
+828 s and 852 s against the committed deck's 840 s and 858 s, because the
+points that the truncation error sets where the cells switch remain. The
+third stopped at fast. At about 30 ms a point (3.5 Newton iterations of
+about 9 ms), 4 minutes allow about 8,000 points for 88 µs, some 23 for each
+half clock period, fewer than the truncation error alone sets there at the
+default tolerances. A few minutes per corner is out of reach with this deck
+in ngspice, and the deck is unchanged.
+
+supply_current_corners is no longer a row. ``make supply-corners`` runs the
+supply bench at tt, slow and fast and fails if a corner gives no figure, and
+the locked supply_current row keeps the tt run in CI. ``make supply-corners
+SUPPLY_CORNERS_JOBS=1`` on commit fc43206 gave 35.19, 25.87 and 56.92 µA
+(1.5677, 1.3471 and 3.9635 µA of it from the sequencer), with the sequencer
+deck in 816, 840 and 858 s and the analog deck in 29, 31 and 34 s.
+
+The same runs also read the refresh mean from the charge that a
+current-controlled current source copies from VDDD into 1 nF, which follows
+ngspice's own integration. In the second setting at slow it read 1.3783 µA,
+and 1.3795 µA halved (0.09% apart), while the sampled mean moved 2.6%. With
+``trtol=50`` it read 1.4028 µA. The figure still comes from the sampled
+mean.
+
 CMFB bench stopped before it ran
 --------------------------------
 

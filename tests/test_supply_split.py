@@ -53,6 +53,12 @@ class Netlist(unittest.TestCase):
         with self.assertRaises(supply.SupplyError):
             supply_split.split_netlist(extra, CORE_NETLIST)
 
+    def test_continued_header_fails(self):
+        continued = CORE_NETLIST.replace(" VBNC VCMO\n", " VBNC\n+ VCMO\n", 1)
+        self.assertIn("+ VCMO", continued)
+        with self.assertRaises(supply.SupplyError):
+            supply_split.split_netlist(ANALOG_NETLIST, continued)
+
     def test_missing_subckt_fails(self):
         with self.assertRaises(supply.SupplyError):
             supply_split.split_netlist(ANALOG_NETLIST, "* empty\n")
