@@ -121,7 +121,7 @@ supply-corners: all layout
 	exit $$status
 
 # supply current by block at tt for the datasheet; no row uses it, and it
-# runs three decks at once, the sequencer's for as long as the supply bench's
+# runs three decks two at a time, the sequencer's for as long as the supply bench's
 supply-split: all layout
 	signoff sim -j 1 $(CONFIG) supplysplit --corner tt --out build/run/supplysplit
 
