@@ -7,8 +7,9 @@ the plan, and is now held by the run named in the last column. A second set of
 cases was read against the plan later and is listed under R9, R10 to R13
 came from a review of the first whole-circuit runs, R14 to R17 from a
 transistor-level reading of the landed design with DC and transient runs on
-the extracted core, and R18 to R24 from a reading after the offset-range
-and supply work.
+the extracted core, R18 to R24 from a reading after the offset-range
+and supply work, and R25 to R31 from a reading after the booster,
+supply-split and model work.
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +173,9 @@ and supply work.
        and model_refresh_trip reads 248.3 µV against its 250 µV stretch
        goal there.
      - supply bench at tt, slow and fast with the routed sequencer as kit
-       cells (supply_current, and supply_current_corners, which holds the
-       same 60 µA at every corner), and the startup bench (``unit_ua``).
+       cells (supply_current at tt in CI, and ``make supply-corners``, which
+       gives the figure at every corner), and the startup bench
+       (``unit_ua``).
    * - R18. core_gain held A1's bias voltages at their tt values at every
        corner, so at fast A1 ran at several times its real current and the
        row on the drawn core alone could not see a wrong or dead bias.
@@ -205,9 +207,9 @@ and supply work.
        and 56.92 µA at tt, slow and fast). The analog deck fails unless the
        bias unit current stays in its window, A1's output common mode is
        near VCMO at the end of the refresh and TRIP rises after it.
-     - supply bench at tt, slow and fast (supply_current,
-       supply_current_corners), and one run of a copy whose bias cannot
-       start (Supply current, README).
+     - supply bench at tt, slow and fast (supply_current, and
+       ``make supply-corners``), and one run of a copy whose bias cannot
+       start (Supply current, "Working circuit").
    * - R21. The clamp's comment gave 0.3 V of held swing.
      - minor
      - The comment gives the swing measured on the extracted core, 0.57 V to
@@ -240,3 +242,79 @@ and supply work.
        and the layout, and the Makefile gives PDK_ROOT and FLOW_HOME the
        defaults that CI gives them.
      - ``make sim`` on a clean clone with FLOW_HOME unset (README).
+   * - R25. bias_startup raised an error when the bias never started, so the
+       start-up fault (the pull-up gated from VDDA) gave no figure at slow
+       and was not counted as caught.
+     - serious
+     - When the unit current ends under its least value, the startup bench
+       prints settle_us as the record's length after the supply's 90% point,
+       a lower bound that fails the 10 µs, and unit_ua as read, with a note.
+       A missing or garbled record still fails. On the fault's copy it gave
+       40.1 µs and 50 µs at slow (``signoff sim`` startup, schematic bias).
+     - startup_gate_rail, a planted fault on bias_startup, and the unit
+       tests of the startup measurement.
+   * - R26. model_agreement took A1's sampling gain from the DC store deck at
+       the same +5 mV at which it compares, so the gain and gm2/gm1 dropped
+       out of the figure.
+     - serious
+     - A1's sampling gain and gm2/gm1 come from an open-loop run on the
+       extracted core (model/sample_gain.sp), with A1 in its sampling state
+       and load and A2's gates moved off the hold nodes. The injection and
+       droop are lines through the hold levels at 0 and +5 mV. The bench
+       compares the model with the transistors at +5 mV and again at
+       −8 mV, where no parameter is taken: 4.9, 5.6 and 10.3 µV and 2.0,
+       3.8 and 6.7 µV at tt, slow and fast (``signoff sim`` model on commit
+       6f58bed). With the VCMO diode fault model_refresh_bound read
+       1,445.5 µV at fast.
+     - model_agreement and model_agreement_offset (−8 mV, a row of the
+       project's own), every corner.
+   * - R27. core_gain's window on the unit VSG (0.25 V to 0.7 V) passed a
+       dead bias.
+     - minor
+     - The deck carries a replica of the unit PMOS with its drain at 0.4 V
+       and prints its current over the typical value at the run's corner,
+       which core_unit_current, a row of the project's own, holds to 0.65 to
+       1.35. A copy with tests/cases/bias_dead.patch read 0.113 at tt and
+       missed the row, while its A1 gain of 54.0 dB still passed 40 dB.
+     - core_unit_current in signoff/kiezo_core.toml, every corner, vcm 0 and
+       0.3 V, and that hand run.
+   * - R28. The schematics' wire loads were 5 to 19 times below the drawn
+       core's extracted net capacitance.
+     - minor
+     - A1's schematic carries each net's wiring capacitance from the
+       extraction (make pex on commit 698caa3, summed by
+       scripts/wiring_load.py): FP 72.3 fF, FN 67.2 fF, the tail 56.7 fF,
+       OUTP 29.2 fF, OUTN 29.5 fF, GP 20.8 fF and GN 20.9 fF. With them the
+       schematic loop benches gave at least 69.7° for the boosters, 70.6°
+       for the CMFB and 87.4° for the offset loop (commit 46aea74).
+     - booster_stability, cmfb_stability and autozero_loop_stability.
+   * - R29. CI took 32 min 32 s, because the supply bench's sequencer deck
+       took about 14 minutes of one core and its slow and fast runs started
+       late.
+     - minor
+     - The locked file lists supply_current first, so its tt run starts at
+       once. Three settings of the sequencer deck were run at slow and fast
+       to bring it to a few minutes, and none did (Design failures,
+       "Sequencer deck within CI time"), so the project's own row at every
+       corner became ``make supply-corners``, which gave 35.19, 25.87 and
+       56.92 µA at tt, slow and fast on commit fc43206.
+     - The time of the clean-clone CI run in the README.
+   * - R30. No table gave the supply current by block against the
+       specification's budget, and the logic drew 1.57 µA against 1 µA.
+     - minor
+     - The datasheet gives the current by block at tt from ``make
+       supply-split`` on commit fc43206, on the schematic core beside the
+       extracted total: A1 19.52 µA, A2 4.09 µA, the comparator 6.07 µA,
+       the bias 3.95 µA and the sequencer 1.57 µA, 35.19 µA in all against
+       the 30 µA budget. Every block is over its share. The 60 µA limit is
+       met at every corner, and the budget stays on the pending list for
+       the power pass of the power-down work.
+     - The datasheet's supply table by block.
+   * - R31. The README credited 87.86 µA at fast to R17, and R23's match was
+       given with no run named and with figures no run gave.
+     - minor
+     - The 87.86 µA is the whole supply deck with the former rhigh bias
+       (Supply current, "Bias spread"), R17's main deck gave 70.2 µA, and
+       R23's row gives 5.4, 5.7 and 9.2 µV from the CI run of commit
+       b199db8.
+     - Reading of the documents.
