@@ -360,9 +360,12 @@ The curves are drawn by ``make datasheet`` (scripts/datasheet_plots.py) from
 the runs' own output. The footnote of each figure names its source. Figures
 1 and 5 come from the same signoff run as the table above. Figures 2, 3 and 4
 come from nominal sweeps without mismatch that ``make datasheet`` runs with
-``signoff sim`` into build/datasheet, on the extracted core. For this edition
-``make datasheet`` ran on commit b199db8, whose CI run gave the table, and
-drew every figure from its sweeps and from that CI run.
+``signoff sim`` into build/datasheet, on the extracted core. Figures 2, 3
+and 4 come from ``make datasheet`` on commit b199db8. Figures 1 and 5 and the
+table were drawn again by the same scripts from the CI run of commit f75fb48,
+whose circuit in those benches is that of b199db8 (its changes touch the
+model, the schematics' wire loads and the benches), so the sweeps were not
+repeated.
 
 Trip error over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -441,18 +444,20 @@ noise adds from one refresh to the next on top of the offset of one die. The
 model keeps 5 mV in series with A1's positive input in these runs, the same
 offset that its comparison with the transistors uses, so the centre of each
 histogram carries the offset loop's residual of those 5 mV. In the CI run of
-commit b199db8 the mean was −9.9 µV at tt, −8.6 µV at slow and −20.4 µV at
-fast, the spread 43.6 µV, 39.6 µV and 61.0 µV, and the largest error
-147.3 µV, 132.9 µV and 213.7 µV, within the stretch goal of ±250 µV at every
+commit f75fb48 the mean was −9.9 µV at tt, −8.6 µV at slow and −20.0 µV at
+fast, the spread 43.5 µV, 39.6 µV and 60.9 µV, and the largest error
+147.0 µV, 132.8 µV and 211.7 µV, within the stretch goal of ±250 µV at every
 corner. On 200 slow crossings at 10 µV/µs the model counted 0.13 extra TRIP
 edges per crossing at fast, at most 2 in one crossing, and none at tt and
 slow, so the first rising edge of TRIP is the one that counts.
 
 The same runs compare the model with the extracted transistors on the trip
-deck, with the same 5 mV series offset and no noise. The transistors tripped
-at −7.3 µV, −5.0 µV and −16.0 µV from 25 mV at tt, slow and fast, and the
-model at −12.7 µV, −10.7 µV and −25.2 µV, within the 50 µV that the
-model_agreement row allows.
+deck with no noise, at two series offsets. With +5 mV the transistors
+tripped at −7.3 µV, −5.0 µV and −16.0 µV from 25 mV at tt, slow and fast, and
+the model at −12.3 µV, −10.6 µV and −26.3 µV. With −8 mV, at which the model
+takes no parameter, the transistors tripped at +22.1 µV, +22.3 µV and
++60.5 µV and the model at +20.1 µV, +18.4 µV and +53.8 µV. Both are within
+the 50 µV that the model_agreement and model_agreement_offset rows allow.
 
 Noise
 ~~~~~
@@ -466,7 +471,7 @@ phase times gm2/gm1, and the noise during comparison is A1's output noise in
 the comparison phase divided by A1's gain. Both are input-referred and include
 the two 10 kΩ source resistors.
 
-.. list-table:: Noise estimates, CI run of commit b199db8 (model bench, extracted core)
+.. list-table:: Noise estimates, CI run of commit f75fb48 (model bench, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -499,7 +504,7 @@ rising edge, or filter it. The model bench counts the rising edges of each
 crossing. At its ramp of 200 µV/µs none of the 3,000 crossings gave a second
 edge. On 200 slow crossings at 10 µV/µs at each corner it counted no extra
 edge at tt and slow and 0.13 extra edges per crossing at fast (at most 2),
-where A1's pole is fastest and its noise largest (CI run of commit b199db8,
+where A1's pole is fastest and its noise largest (CI run of commit f75fb48,
 model with noise).
 
 Area and layout
@@ -513,7 +518,7 @@ Area and layout
 kiezo_core holds A1, A2, the S1 T-switches, the output clamp, the two 2 pF
 hold capacitors and A1's compensation capacitors around a common-centroid
 input pair. It is 81.2 µm by 132.75 µm (Core layout), and its bounding box is
-the core_area row of the table. In the CI run of commit b199db8 it passed the
+the core_area row of the table. In the CI run of commit f75fb48 it passed the
 kit's DRC and LVS (signoff/kiezo_core.toml). The bias, the comparator, the S2 and S3 switches
 and the sequencer are not yet placed in a drawn top level, so the area of the
 whole IP is not known.

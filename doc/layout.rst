@@ -280,32 +280,38 @@ them.
 The row core_a1_gain holds A1's differential DC gain through the extracted
 core at least at 40 dB. Its bench, benches/core_gain.sp, opens S1, holds the
 hold nodes at A1's outputs through inductors that are open in AC, and loads
-the outputs with the comparator's 8.1 µm hold capacitors. A row on a drawn
-block may only simulate drawn cells, so the bench biases the core with
-sources set to kiezo_bias's operating point at tt (its schematic, 1.2 V,
-27 °C), the PMOS gates referred to VDDA.
+the outputs with the comparator's 8.1 µm hold capacitors. The core is biased
+by kiezo_bias's schematic at the run's corner. A replica of the bias's unit
+PMOS with its drain at 0.4 V gives the unit current, which the row
+core_unit_current holds within ±35% of its typical value at the corner
+(1.04, 0.77 and 1.63 µA at tt, slow and fast), so a bias that never started
+fails that row, where A1's gain alone would still pass. The CI run of commit
+f75fb48 gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - vcm 0 V
-     - vcm 0.3 V
+     - gain, vcm 0 V
+     - gain, vcm 0.3 V
+     - unit current over typical
    * - tt
-     - 79.48 dB
-     - 79.20 dB
+     - 79.49 dB
+     - 79.21 dB
+     - 0.999
    * - slow
-     - 82.76 dB
-     - 82.67 dB
+     - 82.80 dB
+     - 82.80 dB
+     - 0.994
    * - fast
-     - 56.88 dB
-     - 55.98 dB
+     - 59.53 dB
+     - 59.20 dB
+     - 0.998
 
-The same bench on the schematic core (``signoff sim -j 4
-signoff/kiezo_core.toml core_gain --schematic --corner tt,slow,fast --at
-vcm=0,0.3``) gave 80.36 dB at tt, 84.82 dB at slow and 56.84 dB at fast, all
-at vcm 0, so the extracted core loses 0.9 dB at tt and 2.1 dB at slow and
-nothing at fast.
+A copy with the bias resistor cut off (tests/cases/bias_dead.patch) read a
+unit current of 0.113 of typical at tt and missed core_unit_current, while
+its gain of 54.0 dB still passed core_a1_gain (``signoff sim
+signoff/kiezo_core.toml core_gain`` on commit b761e3a).
 
 Problems met
 ------------
