@@ -297,7 +297,8 @@ supply-split and model work.
        to bring it to a few minutes, and none did (Design failures,
        "Sequencer deck within CI time"), so the project's own row at every
        corner became ``make supply-corners``, which gave 35.19, 25.87 and
-       56.92 µA at tt, slow and fast on commit fc43206.
+       56.92 µA at tt, slow and fast on commit fc43206. CI on a clean clone
+       of commit f75fb48 then took 21 min 53 s on eight cores.
      - The time of the clean-clone CI run in the README.
    * - R30. No table gave the supply current by block against the
        specification's budget, and the logic drew 1.57 µA against 1 µA.
