@@ -111,15 +111,26 @@ def final_value(times, values, start):
     return window, sum(tail) / len(tail)
 
 
-def time_inside(window, start, final, band):
-    """Time from start until the samples stay within band of final."""
+def last_outside(window, start, final, band):
+    """Time from start to the last sample outside band of final."""
     last_out = start
     for t, y in window:
         if abs(y - final) > band:
             last_out = t
-    if last_out > window[-1][0] - 0.2 * (window[-1][0] - start):
-        raise MeasureError("not settled within the first 80% of the record")
     return last_out - start
+
+
+def settled_early(window, start, settle):
+    """Whether a settling time leaves the last 20% of the record to show the final value."""
+    return start + settle <= window[-1][0] - 0.2 * (window[-1][0] - start)
+
+
+def time_inside(window, start, final, band):
+    """Time from start until the samples stay within band of final."""
+    settle = last_outside(window, start, final, band)
+    if not settled_early(window, start, settle):
+        raise MeasureError("not settled within the first 80% of the record")
+    return settle
 
 
 def settle_time(times, values, start, fraction, least_step):
@@ -207,28 +218,32 @@ def post_settle(folder):
     print(f"settle_us = {settle * 1e6:.4f}")
 
 
-def startup_bound(times, values, start, least_value):
-    """Record length after start, a lower bound on settling, when the current ends under least_value.
+def startup_settle(times, values, start, fraction, least_value):
+    """Settling of the bias unit current, with a failing lower bound where the bias does not settle.
 
-    Returns None for a bias that started. A bias that never starts must fail
-    its settling limit with a figure, not leave the row without one.
+    Returns the settling time, the final value and a note, empty for a bias
+    that settled. A bias that never starts, or is still moving in the last
+    20% of the record, must fail its settling limit with a figure rather
+    than leave the row without one.
     """
-    _, final = final_value(times, values, start)
-    if abs(final) >= least_value:
-        return None
-    return times[-1] - start, final
+    window, final = final_value(times, values, start)
+    if abs(final) < least_value:
+        return times[-1] - start, final, (f"the bias did not start; unit current {abs(final) * 1e6:.4g} uA at "
+                                          f"the end, under {least_value * 1e6:.4g} uA, so settle_us is the "
+                                          f"record's length, a lower bound")
+    settle = last_outside(window, start, final, fraction * abs(final))
+    if not settled_early(window, start, settle):
+        return settle, final, ("the bias had not settled within the first 80% of the record, so settle_us is "
+                               "the last time it stood outside the band, a lower bound")
+    return settle, final, ""
 
 
 def post_startup(folder):
     get = settings(folder, "startup.txt")
     times, (trace,) = read_wave(os.path.join(folder, "unit.dat"))
-    dead = startup_bound(times, trace, get("start"), get("least_value"))
-    if dead:
-        settle, final = dead
-        print(f"note: the bias did not start; unit current {abs(final) * 1e6:.4g} uA at the end, "
-              f"under {get('least_value') * 1e6:.4g} uA, so settle_us is the record's length, a lower bound")
-    else:
-        settle, final = settle_to_final(times, trace, get("start"), get("fraction"), get("least_value"))
+    settle, final, note = startup_settle(times, trace, get("start"), get("fraction"), get("least_value"))
+    if note:
+        print(f"note: {note}")
     print(f"unit_ua = {abs(final) * 1e6:.4f}")
     print(f"settle_us = {settle * 1e6:.4f}")
 

@@ -249,7 +249,9 @@ supply-split and model work.
      - When the unit current ends under its least value, the startup bench
        prints settle_us as the record's length after the supply's 90% point,
        a lower bound that fails the 10 µs, and unit_ua as read, with a note.
-       A missing or garbled record still fails. On the fault's copy it gave
+       A bias still moving in the last 20% of the record gets the last time
+       it stood outside the band as its lower bound. A missing or garbled
+       record still fails. On the fault's copy it gave
        40.1 µs and 50 µs at slow (``signoff sim`` startup, schematic bias).
      - startup_gate_rail, a planted fault on bias_startup, and the unit
        tests of the startup measurement.

@@ -234,11 +234,27 @@ class PostEntries(unittest.TestCase):
         unit = float(result.stdout.split("unit_ua = ")[1].split()[0])
         self.assertLess(unit, 1e-4)
 
-    def test_startup_late_bias_is_not_dead(self):
+    def test_startup_late_bias_settles(self):
         times = [i * 1e-8 for i in range(4001)]
         values = [0.0 if t < 5e-6 else 1e-6 * (1 - math.exp(-(t - 5e-6) / 1e-6)) for t in times]
-        self.assertIsNone(measure.startup_bound(times, values, 1e-6, 0.2e-6))
-        self.assertEqual(measure.startup_bound(times, [1e-9] * len(times), 1e-6, 0.2e-6)[0], times[-1] - 1e-6)
+        settle, final, note = measure.startup_settle(times, values, 1e-6, 0.02, 0.2e-6)
+        self.assertEqual(note, "")
+        self.assertAlmostEqual(settle, 4e-6 + 1e-6 * math.log(50), delta=0.03e-6)
+        self.assertAlmostEqual(final, 1e-6, delta=1e-9)
+
+    def test_startup_dead_bias_bound(self):
+        times = [i * 1e-8 for i in range(4001)]
+        settle, final, note = measure.startup_settle(times, [1e-9] * len(times), 1e-6, 0.02, 0.2e-6)
+        self.assertAlmostEqual(settle, times[-1] - 1e-6, delta=1e-12)
+        self.assertIn("did not start", note)
+
+    def test_startup_unsettled_bias_bound(self):
+        times = [i * 1e-8 for i in range(4001)]
+        values = [0.0 if t < 36e-6 else 1e-6 * (1 - math.exp(-(t - 36e-6) / 0.5e-6)) for t in times]
+        settle, _, note = measure.startup_settle(times, values, 1e-6, 0.02, 0.2e-6)
+        self.assertIn("had not settled", note)
+        self.assertGreater(settle, 35e-6)
+        self.assertLess(settle, 39e-6)
 
     def test_startup_dead_garbled_or_missing(self):
         head = "start 0\nfraction 0.02\nleast_value 0.2e-6\n"

@@ -78,7 +78,7 @@ Every target builds what it needs first. Runs go to build/run/, one folder per t
 | `make datasheet` | nominal sweeps, then the datasheet's curves and table from a sign-off run's values (DATASHEET_VALUES, DATASHEET_RUN) |
 | `make test` | build, layout, unit tests, then `signoff run` on the core and on the whole circuit |
 
-Measured times: `make sim` took 1 min 4 s of wall time on a clean clone with FLOW_HOME unset (commit d94cddc), `make mc-tail` 31 min 31 s on eight cores (commit 74f60c9), and `make test` 21 min 53 s on eight cores in the CI run above. The supply bench's sequencer deck takes 816 to 858 s of one core at each corner (`make supply-corners` on commit fc43206), so `make supply-corners` with its default of three jobs takes about 15 minutes.
+Measured times: `make sim` took 1 min 4 s of wall time on a clean clone with FLOW_HOME unset (commit d94cddc), `make mc-tail` 31 min 31 s on eight cores (commit 74f60c9), and `make test` 21 min 53 s on eight cores in the CI run above. The supply bench's sequencer deck takes 816 to 858 s of one core at each corner (`make supply-corners` on commit fc43206), so `make supply-corners`, which runs the three corners side by side by default, should take about as long. That figure is an estimate, not a timed run.
 
 `.ci/run` installs what the machine lacks, checks the tools and calls `make test`.
 
