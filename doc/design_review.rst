@@ -300,7 +300,8 @@ supply-split and model work.
        "Sequencer deck within CI time"), so the project's own row at every
        corner became ``make supply-corners``, which gave 35.19, 25.87 and
        56.92 µA at tt, slow and fast on commit fc43206. CI on a clean clone
-       of commit f75fb48 then took 21 min 53 s on eight cores.
+       of commit f75fb48 then took 21 min 53 s on eight cores, and on
+       commit eca2ed1 25 min 42 s.
      - The time of the clean-clone CI run in the README.
    * - R30. No table gave the supply current by block against the
        specification's budget, and the logic drew 1.57 µA against 1 µA.

@@ -11,7 +11,7 @@ bias: beta multiplier with start-up; sequencer: CLK, RST_N, REFRESH[1:0] -> S1, 
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` with an empty HOME on a clean clone of commit f75fb48, which took 21 min 53 s on eight cores. It ended SIGNOFF PASS for signoff/kiezo_core.toml and SIGNOFF OPEN for signoff/kiezo.toml, where all 25 rows were met and three of the four planted faults were caught. The fault left open is on the pending list (Open items).
+The figures below come from one run of `bash .ci/run` with an empty HOME on a clean clone of commit f75fb48, which took 21 min 53 s on eight cores. It ended SIGNOFF PASS for signoff/kiezo_core.toml and SIGNOFF OPEN for signoff/kiezo.toml, where all 25 rows were met and three of the four planted faults were caught. The fault left open is on the pending list (Open items). A second clean-clone run on commit eca2ed1, after a change to the start-up bench's handling of a bias that has not settled, gave the same values in every row in 25 min 42 s.
 
 kiezo_core (A1, A2, S1 and the hold capacitors) is drawn, and every bench that holds it simulates its capacitance-only extraction. The bias, comparator, output switches and sequencer stay schematics in those benches. The azloop, cmfb and booster benches build A1 and A2 from their schematics, whose wire loads are taken from the core's extraction, so that they can open a loop. The model rows come from the real-number model with its parameters taken from block runs on the extracted core at the same corner. A range is the spread over the runs of a row, and the worst value is the one held to the limit.
 
@@ -78,7 +78,7 @@ Every target builds what it needs first. Runs go to build/run/, one folder per t
 | `make datasheet` | nominal sweeps, then the datasheet's curves and table from a sign-off run's values (DATASHEET_VALUES, DATASHEET_RUN) |
 | `make test` | build, layout, unit tests, then `signoff run` on the core and on the whole circuit |
 
-Measured times: `make sim` took 1 min 4 s of wall time on a clean clone with FLOW_HOME unset (commit d94cddc), `make mc-tail` 31 min 31 s on eight cores (commit 74f60c9), and `make test` 21 min 53 s on eight cores in the CI run above. The supply bench's sequencer deck takes 816 to 858 s of one core at each corner (`make supply-corners` on commit fc43206), so `make supply-corners`, which runs the three corners side by side by default, should take about as long. That figure is an estimate, not a timed run.
+Measured times: `make sim` took 1 min 4 s of wall time on a clean clone with FLOW_HOME unset (commit d94cddc), `make mc-tail` 31 min 31 s on eight cores (commit 74f60c9), and `make test` 21 min 53 s and 25 min 42 s on eight cores in the two CI runs above. The supply bench's sequencer deck takes 816 to 858 s of one core at each corner (`make supply-corners` on commit fc43206), so `make supply-corners`, which runs the three corners side by side by default, should take about as long. That figure is an estimate, not a timed run.
 
 `.ci/run` installs what the machine lacks, checks the tools and calls `make test`.
 
